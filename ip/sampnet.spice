@@ -14,22 +14,23 @@
 *   off-state drain 0.70 fF/um (n), 0.48 fF/um (p), on-state gate 2.8 fF/um (tt).
 * A transmission gate meeting 300 ohm from 0.55 to 1.25 V needs about Wn 26 + Wp 66 um, whose
 * junctions alone (about 50 fF a side) break the 25 fF plate-a budget. So the four plate-a phi2
-* switches (at XM/XP, about 0.9 V) are bootstrapped LVT NMOS (gate-source held at about 0.9 VDD,
-* no oxide above VDD, design review L1): 10 um gives about 270 ohm at ss_cold. Plate-b phi2
-* switches (RESP/RESN, no parasitic budget) are the large transmission gates.
+* switches (at XM/XP, about 0.9 V) are bootstrapped LVT NMOS, one bootstrap for each main switch
+* and its counterpart, gate at VCM + about 0.85 VDD (design review L1): 10 um gives 119 to 212 ohm
+* at ss_cold. Plate-b phi2 switches (RESP/RESN, no parasitic budget) are the large transmission
+* gates.
 * Main and counterpart switches are identical instances on plate a (phi1 and phi2), so their
 * injection and junction charge match and cancel as a common mode (section 2). Two-finger devices
 * put the shared drain strip on plate a (half the junction area there).
-* Plate-a parasitic (tt): the two switches' junctions and overlaps 8.95 fF (simulated,
-* sampnet_phi1.sp), plus wire ~6 fF and MIM top-plate edge ~1 fF (estimates): ~16 fF (budget 25 fF).
+* Plate-a parasitic (tt): the two switches' junctions and overlaps 6.03 fF (simulated,
+* sampnet_phi1.sp), plus wire ~6 fF and MIM top-plate edge ~1 fF (estimates): ~13 fF (budget 25 fF).
 * Ports: VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
 *        SMP SMZ SMN SPP SPZ SPN
-* Checked: benches/switch.sp at ss_cold: phi2 path R_on 138/231/150 ohm at 0.6/0.9/1.2 V
-* (bootstrapped plate-a 138-150 ohm, plate-b gate 92-231 ohm), references 200 (REFN), 222 (VCM),
-* 212 (REFP) ohm; at ff_hot: plate-a off-leakage 2.7 pA; also run at tt.
+* Checked: benches/switch.sp at ss_cold: phi2 path R_on 119/231/212 ohm at 0.6/0.9/1.2 V
+* (bootstrapped plate-a 119-212 ohm, plate-b gate 92-231 ohm), references 200 (REFN), 222 (VCM),
+* 212 (REFP) ohm; at ff_hot: plate-a off-leakage 2.3 pA.
 * benches/sampnet_phi1.sp at tt: held voltages C1 +300.000 mV, C3 -300.000 mV, C11 and C33 < 1 nV
-* for Vin = 300 mV; plate-a injection C1 -2.944 fC vs C11 -2.931 fC, C3 1.874 vs C33 1.867 fC.
-* benches/sampnet_settle.sp (with inmux): held-voltage error 1.1e-6 % (tt), 1.7e-6 % (ss_cold).
+* for Vin = 300 mV; plate-a injection C1 -0.582 fC vs C11 -0.581 fC, C3 0.659 vs C33 0.659 fC.
+* benches/sampnet_settle.sp (with inmux): held-voltage error 2.6e-6 % (tt), 5.4e-6 % (ss_cold).
 .subckt sampnet VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
 + SMP SMZ SMN SPP SPZ SPN
 
@@ -39,16 +40,18 @@ xc3 a3 b3 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1                     
 xc11 a11 b11 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1                                   ; 0.5 pF unit, c0 = plate a
 xc33 a33 b33 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1                                   ; 0.5 pF unit, c0 = plate a
 
-* ---- plate-a phi1 switches (P1E): identical main/counterpart; Wn 4 / Wp 8 gives ~1.5 k worst at
-* ss_cold (tau with 0.5 pF ~1 ns, 90 ns of tracking), small so plate a stays light and injection small
-xsa1n a1 P1E SINN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=0.58 as=1.16 pd=4.58 ps=9.16     ; plate-a sampling gate, shared drain on plate a
-xsa1p a1 P1EB SINN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xsa11n a11 P1E SINN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; plate-a sampling gate, shared drain on plate a
-xsa11p a11 P1EB SINN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xsa3n a3 P1E SINP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=0.58 as=1.16 pd=4.58 ps=9.16     ; plate-a sampling gate, shared drain on plate a
-xsa3p a3 P1EB SINP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xsa33n a33 P1E SINP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; plate-a sampling gate, shared drain on plate a
-xsa33p a33 P1EB SINP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* ---- PLATE-A PHI1 SWITCHES (P1E)
+* Kept at minimum size: while a plate-a gate turns off, its own injection moves SINP and SINN apart,
+* and a main capacitor (plate b on the other input) takes up part of that step where its counterpart
+* does not. The error grows as the square of the width (0.10 % at Wn 4 / Wp 8, ff_hot).
+xsa1n a1 P1E SINN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.145 as=0.29 pd=1.58 ps=3.16     ; 3.2 to 8.2 k at ss_cold, tau <= 4.6 ns in 90 ns of tracking; shared drain on plate a
+xsa1p a1 P1EB SINN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xsa11n a11 P1E SINN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.145 as=0.29 pd=1.58 ps=3.16
+xsa11p a11 P1EB SINN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xsa3n a3 P1E SINP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.145 as=0.29 pd=1.58 ps=3.16
+xsa3p a3 P1EB SINP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xsa33n a33 P1E SINP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.145 as=0.29 pd=1.58 ps=3.16
+xsa33p a33 P1EB SINP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * ---- plate-b phi1 switches (P1): Wn 8 / Wp 16, ~0.75 k worst at ss_cold; opens after P1E so its
 * injection lands on a plate that phi2 drives again (bottom-plate sampling)
@@ -107,56 +110,48 @@ xrrpp RESP P1B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 p
 xrrnn RESN P1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; output to VCM (O5): identical to rrp
 xrrnp RESN P1B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* ---- plate-a phi2 switches: bootstrapped LVT NMOS, one circuit per switch, all four identical.
-* Off (P2 low): Cbt charged to VDD (mpt, mnb); gate g pulled to VSS through cascode mng2 (gate VDD,
-* keeps mng1 below VDD when g is boosted). On (P2 high): mnq pulls q to the low end of Cbt, mpg
-* connects Cbt's high end to g, mnbx puts Cbt's low end on the X side: Vgs = VDD x Cbt/(Cbt+Cg)
-* ~0.9 VDD, no oxide above VDD. PMOS wells on the boosted node t. Cbt low end = c0 (top plate, the
-* light one) because it hangs on XM/XP; c1 on t only lowers the boost slightly.
-* Main switch 10 um two-finger: ~2.7 k x um / 10 = 270 ohm at ss_cold (Vgs 1.53 V, source 0.9 V);
-* its shared drain on plate a. Cbt 11.6 um square = 0.275 pF, ~8x the gate load (~35 fF).
-* plate a of C1 to XM
-xms1 a1 g1 XM VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=1.45 as=2.9 pd=10.58 ps=21.16       ; main switch, shared drain on plate a
-xcbt1 bt1 t1 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 mult=1                                     ; bootstrap capacitor 0.275 pF
-xmpt1 t1 g1 VDD t1 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58            ; recharges Cbt to VDD in 98 ns (tau < 1 ns)
-xmnb1 bt1 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; Cbt low end to VSS while off
-xmpg1 g1 q1 t1 t1 sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58             ; Cbt to the gate: turns the switch on in ~0.2 ns
-xmpq1 q1 g1 t1 t1 sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58         ; holds mpg off (q = t) while g is low
-xmnq1 q1 P2 bt1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; q to the low end of Cbt: mpg Vgs = VDD, no overstress
-xmnbx1 bt1 g1 XM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; Cbt low end to the X side while on
+* ---- PLATE-A PHI2 SWITCHES
+* Each main switch shares one bootstrap with its counterpart (C1 with C11 on t1, C3 with C33 on t3),
+* and the bootstrap's low end goes to VCM, not to X. Both gates of a pair then end at one voltage
+* whatever their plates did between P1 and P2, and no bootstrap charge reaches XM or XP.
+* The gates end near VCM + 0.85 VDD while X spans 0.75 to 1.11 V in phi2, so gate to channel peaks
+* at 1.50 V at ss_cold and 1.62 V at ff_hot, below VDD.
+
+* pair C1, C11
+xms1 a1 g1 XM VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=1.45 as=2.9 pd=10.58 ps=21.16       ; 119 to 212 ohm at ss_cold over 0.6 to 1.2 V, shared drain on plate a
+xms11 a11 g11 XP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=1.45 as=2.9 pd=10.58 ps=21.16    ; counterpart of xms1
+xcbt1 t1 bt1 sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43 mult=1                                   ; 0.55 pF, ~5x the pair's gate and wire load; top plate on the boosted node
+xmnb1 bt1 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; low end to VSS while off
+xmpt1 t1 g1 VDD t1 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58            ; high end to VDD while off, one half on each gate of the pair
+xmpt11 t1 g11 VDD t1 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnq1 q1 P2 bt1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           ; q to the low end: mpg at Vsg = VDD
+xmpq1 q1 g1 t1 t1 sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58          ; holds mpg off while the gates are low
+xmpq11 q1 g11 t1 t1 sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnc1 bt1 g1 VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; low end to VCM while on
+xmnc11 bt1 g11 VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpg1 g1 q1 t1 t1 sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58             ; boosted node to the gate, ~0.2 ns
+xmpg11 g11 q1 t1 t1 sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmng21 g1 VDD m1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; cascode: mng1 sees <= VDD - Vth
 xmng11 m1 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; gate discharge at P2 fall, ~0.2 ns
-* plate a of C33 to XM
-xms33 a33 g33 XM VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=1.45 as=2.9 pd=10.58 ps=21.16    ; main switch, shared drain on plate a
-xcbt33 bt33 t33 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 mult=1                                  ; bootstrap capacitor 0.275 pF
-xmpt33 t33 g33 VDD t33 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; recharges Cbt to VDD in 98 ns (tau < 1 ns)
-xmnb33 bt33 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; Cbt low end to VSS while off
-xmpg33 g33 q33 t33 t33 sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58        ; Cbt to the gate: turns the switch on in ~0.2 ns
-xmpq33 q33 g33 t33 t33 sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; holds mpg off (q = t) while g is low
-xmnq33 q33 P2 bt33 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; q to the low end of Cbt: mpg Vgs = VDD, no overstress
-xmnbx33 bt33 g33 XM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; Cbt low end to the X side while on
-xmng233 g33 VDD m33 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; cascode: mng1 sees <= VDD - Vth
-xmng133 m33 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; gate discharge at P2 fall, ~0.2 ns
-* plate a of C3 to XP
-xms3 a3 g3 XP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=1.45 as=2.9 pd=10.58 ps=21.16       ; main switch, shared drain on plate a
-xcbt3 bt3 t3 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 mult=1                                     ; bootstrap capacitor 0.275 pF
-xmpt3 t3 g3 VDD t3 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58            ; recharges Cbt to VDD in 98 ns (tau < 1 ns)
-xmnb3 bt3 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; Cbt low end to VSS while off
-xmpg3 g3 q3 t3 t3 sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58             ; Cbt to the gate: turns the switch on in ~0.2 ns
-xmpq3 q3 g3 t3 t3 sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58         ; holds mpg off (q = t) while g is low
-xmnq3 q3 P2 bt3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; q to the low end of Cbt: mpg Vgs = VDD, no overstress
-xmnbx3 bt3 g3 XP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; Cbt low end to the X side while on
-xmng23 g3 VDD m3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; cascode: mng1 sees <= VDD - Vth
-xmng13 m3 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; gate discharge at P2 fall, ~0.2 ns
-* plate a of C11 to XP
-xms11 a11 g11 XP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=1.45 as=2.9 pd=10.58 ps=21.16    ; main switch, shared drain on plate a
-xcbt11 bt11 t11 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 mult=1                                  ; bootstrap capacitor 0.275 pF
-xmpt11 t11 g11 VDD t11 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; recharges Cbt to VDD in 98 ns (tau < 1 ns)
-xmnb11 bt11 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; Cbt low end to VSS while off
-xmpg11 g11 q11 t11 t11 sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58        ; Cbt to the gate: turns the switch on in ~0.2 ns
-xmpq11 q11 g11 t11 t11 sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; holds mpg off (q = t) while g is low
-xmnq11 q11 P2 bt11 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; q to the low end of Cbt: mpg Vgs = VDD, no overstress
-xmnbx11 bt11 g11 XP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; Cbt low end to the X side while on
-xmng211 g11 VDD m11 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; cascode: mng1 sees <= VDD - Vth
-xmng111 m11 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; gate discharge at P2 fall, ~0.2 ns
+xmng211 g11 VDD m11 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmng111 m11 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pair C3, C33
+xms3 a3 g3 XP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xms33 a33 g33 XM VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xcbt3 t3 bt3 sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43 mult=1
+xmnb3 bt3 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpt3 t3 g3 VDD t3 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpt33 t3 g33 VDD t3 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnq3 q3 P2 bt3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpq3 q3 g3 t3 t3 sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpq33 q3 g33 t3 t3 sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnc3 bt3 g3 VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnc33 bt3 g33 VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpg3 g3 q3 t3 t3 sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpg33 g33 q3 t3 t3 sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmng23 g3 VDD m3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmng13 m3 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmng233 g33 VDD m33 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmng133 m33 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends sampnet

@@ -20,6 +20,11 @@ cw_b1   xsamp.b1   VSS 5.8f $ MIM bottom plate to substrate (see above)
 cw_b3   xsamp.b3   VSS 5.8f
 cw_b11  xsamp.b11  VSS 5.8f
 cw_b33  xsamp.b33  VSS 5.8f
+* bootstrap of each main/counterpart pair to its two switches, 60 um
+cw_bst1 xsamp.t1   VSS 12f
+cw_bst3 xsamp.t3   VSS 12f
+cw_bsq1 xsamp.q1   VSS 12f
+cw_bsq3 xsamp.q3   VSS 12f
 * trim bridge nodes: 42 unit top plates and their wiring (the trim's own estimate, devices aside)
 cw_ym   xtrimm.y   VSS 6.5f
 cw_yp   xtrimp.y   VSS 6.5f
