@@ -13,6 +13,8 @@
 * plate-a NMOS, plate-b gate) at that voltage; then one figure per kind: ron_p2a_*, ron_p2b_*,
 * ron_in_* (inmux input gate), ron_sa_* (plate-a sampling gate), ron_sb_* (plate-b sampling gate),
 * ron_ref_06 (REFN gate at REFN), ron_ref_09 (VCM gate), ron_ref_12 (REFP gate at REFP).
+* The bootstrapped plate-a gate ends near VCM + 0.85 VDD, not X + 0.85 VDD, so at XM = 0.6 V its
+* gate-source voltage exceeds VDD here alone; in the stage X stays within 0.75 to 1.11 V in phi2.
 * ileak_pa: off-leakage into a plate-a node (held at VCM) through both of its off switches, the
 * far sides at 0.6 / 1.2 V (second sampnet, all phases low; the worse of two polarities).
 .include ../ip/sampnet.spice
