@@ -56,6 +56,51 @@ each block's list. Figures name the bench and corner that made them (schematic, 
   a 1.5 ns gap and shows -13 aC.
 - **switch bench lost its leakage figure after a second operating point** (the first op's vectors are
   in another plot). Fix: read them as op1.il1 and print at once.
+- **Gain error at the hot corners: 0.274 % at ff_hot, 0.114 % at ss_hot (gain bench, first cut).**
+  Two causes, both between the sampling instant and the start of phi2. We found them by saving the
+  current of every device into the plates and X in a scratch copy of the gain bench and integrating
+  it from 1 ns before P1E falls to the read, main against counterpart and side m against side p.
+  - Each plate-a phi2 switch had its own bootstrap, recharged by a PMOS gated by the switch gate, with
+    the bootstrap capacitor's low end on XM or XP. How much charge that PMOS let onto the boosted node
+    depended on where the plate started, and a main plate and its counterpart start at different
+    voltages because plate b's injection at P1 depends on plate b's level (a1 1.08 V, a11 1.33 V at
+    Vin = -0.6 V, ff_hot). The two gates ended 98 mV apart (sampnet_charge, ff_hot, first cut) and
+    the bootstrap capacitors carried the difference into the OTA inputs. Fix: one bootstrap for each
+    main switch and its counterpart (C1 with C11, C3 with C33) with its low end on VCM, so both gates
+    of a pair end at one voltage and no bootstrap charge joins X. With this alone the gain error was
+    0.101 % at ff_hot and 0.099 % at ss_hot (gain bench).
+  - The rest followed Vin with a cubic part (D = -1 slope +0.100 %, D = 0 slope +0.049 %, ff_hot).
+    Of the 0.55 fC that XM gained over XP at Vin = -0.6 V, 0.50 fC came through the plate-a phi1
+    gates, 0.52 fC more into a1 than into a11 (both on SINN), nearly all through the PMOS. While
+    these gates turn off, their own injection moves SINP and SINN apart; a main capacitor, whose
+    plate b sits on the other input, takes up part of that step through its still-conducting gate,
+    and its counterpart, whose plate b sits on the same input, does not. Tying both strobes low
+    changed nothing; 20 pF on SINP and SINN, or P1EB aligned with P1E (both scratch checks), cut it.
+    The error grows with the square of the gate width: D = -1 slope 0.100 %, 0.022 % and 0.002 % at
+    Wn 4 / Wp 8, 2 / 4 and 1 / 2 (first two conversions of the gain bench, ff_hot). Fix: plate-a
+    phi1 gates at Wn 1 / Wp 2. Their R_on rises to 3.2 to 8.2 kohm at ss_cold (tau <= 4.6 ns in
+    90 ns), the held-voltage error stays at 5.4e-6 % (sampnet_settle, ss_cold), and the plate-a
+    parasitic falls from 8.95 to 6.03 fF (sampnet_phi1, tt).
+  - Results on the schematic, gain bench (`signoff sim ... gain --samples 0`):
+
+    | corner | gain_err_pct | gain_dev_pct | refterm_pretrim_pct |
+    |---|---|---|---|
+    | tt | 0.0055 | +0.0055 | -0.0048 |
+    | ss_cold | 0.0013 | +0.0013 | -0.0077 |
+    | ss_hot | 0.0021 | +0.0021 | -0.0042 |
+    | ff_cold | 0.0102 | +0.0102 | -0.0060 |
+    | ff_hot | 0.0029 | +0.0029 | -0.0039 |
+    | ff_hot at 1.7 V | 0.0022 | -0.0022 | -0.0031 |
+
+    sampnet_charge (new block bench: X held at VCM, the charge each OTA input would lack) reads
+    0.0047 % (ff_hot) to 0.0092 % (ss_cold) and main-to-counterpart gate differences below 1 uV;
+    the first cut reads 0.255 % and 98 mV there, the new bootstrap with the old phi1 gates 0.055 %.
+    Other figures after the change: switch R_on 119/145/212 ohm at 0.6/0.9/1.2 V (plate a) and
+    231 ohm worst (plate b) at ss_cold, leakage 2.3 pA at ff_hot; loop pm_deg 84.8 (ff_cold) and
+    87.3 (ss_cold), cm_pm_deg 89.5 and 90.9; settle_err_pct 0.0026 (ss_hot); vn_in_uv 165.3 (tt,
+    85 C, estimate); function residue_err_mv 0.079 (tt). Gate to channel of the plate-a switches
+    peaks at 1.50 V (ss_cold), 1.59 V (ff_cold) and 1.62 V (ff_hot), with X between 0.75 and 1.11 V
+    in phi2 (scratch copy of the gain bench with the plate and gate nodes saved).
 
 ## Sub-ADC and calibration front end (strongarm, refladder, preamp, declogic)
 
