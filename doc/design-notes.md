@@ -72,16 +72,16 @@ each block's list. Figures name the bench and corner that made them (schematic, 
   - The rest followed Vin with a cubic part (D = -1 slope +0.100 %, D = 0 slope +0.049 %, ff_hot).
     Of the 0.55 fC that XM gained over XP at Vin = -0.6 V, 0.50 fC came through the plate-a phi1
     gates, 0.52 fC more into a1 than into a11 (both on SINN), nearly all through the PMOS. While
-    these gates turn off, their own injection moves SINP and SINN apart; a main capacitor, whose
+    these gates turn off, their own injection moves SINP and SINN apart. A main capacitor, whose
     plate b sits on the other input, takes up part of that step through its still-conducting gate,
     and its counterpart, whose plate b sits on the same input, does not. Tying both strobes low
-    changed nothing; 20 pF on SINP and SINN, or P1EB aligned with P1E (both scratch checks), cut it.
+    changed nothing. In scratch checks, 20 pF on SINP and SINN or a P1EB aligned with P1E cut it.
     The error grows with the square of the gate width: D = -1 slope 0.100 %, 0.022 % and 0.002 % at
     Wn 4 / Wp 8, 2 / 4 and 1 / 2 (first two conversions of the gain bench, ff_hot). Fix: plate-a
     phi1 gates at Wn 1 / Wp 2. Their R_on rises to 3.2 to 8.2 kohm at ss_cold (tau <= 4.6 ns in
     90 ns), the held-voltage error stays at 5.4e-6 % (sampnet_settle, ss_cold), and the plate-a
     parasitic falls from 8.95 to 6.03 fF (sampnet_phi1, tt).
-  - Results on the schematic, gain bench (`signoff sim ... gain --samples 0`):
+  - Results on the schematic after both fixes, gain bench (`signoff sim ... gain --samples 0`):
 
     | corner | gain_err_pct | gain_dev_pct | refterm_pretrim_pct |
     |---|---|---|---|
@@ -92,15 +92,25 @@ each block's list. Figures name the bench and corner that made them (schematic, 
     | ff_hot | 0.0029 | +0.0029 | -0.0039 |
     | ff_hot at 1.7 V | 0.0022 | -0.0022 | -0.0031 |
 
-    sampnet_charge (new block bench: X held at VCM, the charge each OTA input would lack) reads
-    0.0047 % (ff_hot) to 0.0092 % (ss_cold) and main-to-counterpart gate differences below 1 uV;
-    the first cut reads 0.255 % and 98 mV there, the new bootstrap with the old phi1 gates 0.055 %.
-    Other figures after the change: switch R_on 119/145/212 ohm at 0.6/0.9/1.2 V (plate a) and
-    231 ohm worst (plate b) at ss_cold, leakage 2.3 pA at ff_hot; loop pm_deg 84.8 (ff_cold) and
-    87.3 (ss_cold), cm_pm_deg 89.5 and 90.9; settle_err_pct 0.0026 (ss_hot); vn_in_uv 165.3 (tt,
-    85 C, estimate); function residue_err_mv 0.079 (tt). Gate to channel of the plate-a switches
-    peaks at 1.50 V (ss_cold), 1.59 V (ff_cold) and 1.62 V (ff_hot), with X between 0.75 and 1.11 V
-    in phi2 (scratch copy of the gain bench with the plate and gate nodes saved).
+  - Other figures after the change (schematic):
+
+    | bench (corner) | figure |
+    |---|---|
+    | sampnet_charge (tt, ss_cold, ss_hot, ff_cold, ff_hot) | charge_gain_err_pct 0.0053, 0.0092, 0.0055, 0.0057, 0.0047 |
+    | sampnet_charge (every corner) | gate_pair_mv below 0.001 |
+    | sampnet_charge (ff_hot), first cut | charge_gain_err_pct 0.255, gate_pair_mv 98 |
+    | sampnet_charge (ff_hot), new bootstrap with Wn 4 / Wp 8 phi1 gates | charge_gain_err_pct 0.055 |
+    | switch (ss_cold) | plate-a R_on 119, 145, 212 ohm at 0.6, 0.9, 1.2 V, plate-b 231 ohm worst |
+    | switch (ff_hot) | plate-a off-leakage 2.3 pA |
+    | loop (ff_cold, ss_cold) | pm_deg 84.8, 87.3 |
+    | loop (ff_cold, ss_cold) | cm_pm_deg 89.5, 90.9 |
+    | settle (ss_hot) | settle_err_pct 0.0026 |
+    | noise (tt, 85 C, estimate) | vn_in_uv 165.3 |
+    | function (tt) | residue_err_mv 0.079, power_mw 0.743 |
+
+    sampnet_charge holds X at VCM, so it reads the network's own error and not the stage's. Gate to
+    channel of the plate-a switches peaks at 1.50 V (ss_cold), 1.59 V (ff_cold) and 1.62 V (ff_hot),
+    with X between 0.75 and 1.11 V in phi2 (scratch copy of the gain bench with these nodes saved).
 
 ## Sub-ADC and calibration front end (strongarm, refladder, preamp, declogic)
 
