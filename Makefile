@@ -51,9 +51,26 @@ cal: $(COSIM)
 	@grep -h "^#\|^cal_code\|^refterm_err_pct\|^cal_cycles\|^cal_sat" \
 	    build/signoff/micresidue.sim.cal/spec/cal/tt/post.log
 
-core pex model flow:
-	@echo "make $@: not built yet (the core's layout, its extraction, the real-number model and the"
-	@echo "calibration logic's OpenROAD flow are later parts; each stands in signoff/pending)."
+# the core (sampnet, ota, cmfb) drawn by one Magic script, and its C-only extraction
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT     := build/layout/core.gds
+
+core: $(LAYOUT)
+$(LAYOUT): layout/core.tcl ip/core.spice ip/sampnet.spice ip/ota.spice ip/cmfb.spice
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl \
+	    < /dev/null > magic.log 2>&1 || true
+	@test -f $(LAYOUT) || { tail -30 build/layout/magic.log; echo "core: no layout written"; exit 1; }
+
+pex: $(LAYOUT)
+	signoff extract signoff/core.toml core
+
+doc/core_layout.png: $(LAYOUT) layout/plot.py
+	$$PYTHON_EXE layout/plot.py $(LAYOUT) $@
+
+model flow:
+	@echo "make $@: not built yet (the real-number model and the calibration logic's OpenROAD flow"
+	@echo "are later parts; each stands in signoff/pending)."
 	@exit 1
 
 lint:
@@ -64,7 +81,7 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 # what CI runs: build from source, the project's own tests, then sign-off on each configuration
-test: $(COSIM) lint unit
+test: $(COSIM) $(LAYOUT) lint unit
 	@set -e; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$cfg"; signoff run $$cfg; \

@@ -45,9 +45,21 @@ XMB5  VCP  IB   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 XMB6  VCP  VCP  VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * VSN: 5 uA into 44 kohm res_high_po = 0.22 V at tt (PTAT with the bias: ~0.18 cold, ~0.27 hot) (sense level of the NMOS cascodes' sources)
 XMB7  VSN  VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XRB1  VSN  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=43.5
+* drawn as six series segments; each is shortened so that the five extra contact pairs keep
+* 43.5 um of the one-piece resistor (6.895 = (43.5 - 10 x 194.8 ohm x 0.35 / 319.8 ohm/sq) / 6)
+XRB1A VSN  RB1A VSS sky130_fd_pr__res_high_po w=0.35 l=6.895
+XRB1B RB1A RB1B VSS sky130_fd_pr__res_high_po w=0.35 l=6.895
+XRB1C RB1B RB1C VSS sky130_fd_pr__res_high_po w=0.35 l=6.895
+XRB1D RB1C RB1D VSS sky130_fd_pr__res_high_po w=0.35 l=6.895
+XRB1E RB1D RB1E VSS sky130_fd_pr__res_high_po w=0.35 l=6.895
+XRB1F RB1E VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=6.895
 * VSP: 5 uA through 44 kohm from VDD = VDD - 0.22 V at tt (sense level of the PMOS cascodes' sources)
-XRB2  VDD  VSP  VSS sky130_fd_pr__res_high_po w=0.35 l=43.5
+XRB2A VDD  RB2A VSS sky130_fd_pr__res_high_po w=0.35 l=6.895
+XRB2B RB2A RB2B VSS sky130_fd_pr__res_high_po w=0.35 l=6.895
+XRB2C RB2B RB2C VSS sky130_fd_pr__res_high_po w=0.35 l=6.895
+XRB2D RB2C RB2D VSS sky130_fd_pr__res_high_po w=0.35 l=6.895
+XRB2E RB2D RB2E VSS sky130_fd_pr__res_high_po w=0.35 l=6.895
+XRB2F RB2E VSP  VSS sky130_fd_pr__res_high_po w=0.35 l=6.895
 XMB8  VSP  IB   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------- main signal path ----------------

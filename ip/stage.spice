@@ -20,10 +20,8 @@
 *   PEN PAZ            preamp enable, preamp autozero level
 *   CSEL CSELB         upper comparator on the preamp, strobed by STBC (and its complement)
 *   PRE                common-mode feedback preset, high while the logic is in reset
-.include ota.spice
-.include cmfb.spice
+.include core.spice
 .include bias.spice
-.include sampnet.spice
 .include trim.spice
 .include inmux.spice
 .include clkgen.spice
@@ -44,17 +42,14 @@ xbias  VDD VSS IBOTA IBPRE bias
 * input mux: normal, shorted, reference
 xmux   VDD VSS INP INN REFP REFN VCM SINP SINN MS MR inmux
 
-* both-plate sampling network with its counterparts; XM/XP are the OTA inputs
-xsamp  VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
-+ SMP SMZ SMN SPP SPZ SPN sampnet
+* the drawn core: both-plate sampling network with its counterparts, OTA and common-mode feedback;
+* XM/XP are the OTA inputs
+xcore  VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
++ SMP SMZ SMN SPP SPZ SPN IBOTA PRE core
 
 * reference-term trim, one a side, behind a bridge capacitor on each OTA input
 xtrimm VDD VSS XM REFP REFN VCM P1 P1B SMP SMZ SMN T4 T3 T2 T1 T0 HS trim
 xtrimp VDD VSS XP REFP REFN VCM P1 P1B SPP SPZ SPN T4 T3 T2 T1 T0 HS trim
-
-* amplifier and its common-mode feedback (VBCM from the OTA's replica, design review O1)
-xota   VDD VSS XP XM RESP RESN VCMFB VBCM IBOTA ota
-xcmfb  RESP RESN VCM VBCM VCMFB P1 P1B P2 P2B VDD VSS PRE cmfb
 
 * sub-ADC: ladder and two comparators at +150 mV and -150 mV
 xlad   REFP REFN TH3 TH5 VSS refladder

@@ -11,15 +11,7 @@
 * Not modelled yet: couplings between nets (input to output of the OTA, design review B1), which
 * the layout sets; the extraction of the drawn core replaces this file's part of them.
 
-* ---- sampling network: plates (a = top plate, the OTA-input side in phi2; b = bottom plate)
-cw_a1   xsamp.a1   VSS 6f   $ plate-a route to its switches and the OTA input, 30 um
-cw_a3   xsamp.a3   VSS 6f
-cw_a11  xsamp.a11  VSS 6f
-cw_a33  xsamp.a33  VSS 6f
-cw_b1   xsamp.b1   VSS 5.8f $ MIM bottom plate to substrate (see above)
-cw_b3   xsamp.b3   VSS 5.8f
-cw_b11  xsamp.b11  VSS 5.8f
-cw_b33  xsamp.b33  VSS 5.8f
+* ---- the core's inner nets (plates, VCMFB, VBCM): ip/core_wires.spice, inside the core
 * trim bridge nodes: 42 unit top plates and their wiring (the trim's own estimate, devices aside)
 cw_ym   xtrimm.y   VSS 6.5f
 cw_yp   xtrimp.y   VSS 6.5f
@@ -31,8 +23,6 @@ cw_resp RESP  VSS 30f  $ residue: OTA, sampnet, CMFB, preamp, next stage, 150 um
 cw_resn RESN  VSS 30f
 cw_sinp SINP  VSS 20f  $ input mux to sampnet and both comparators, 100 um
 cw_sinn SINN  VSS 20f
-cw_vcmf VCMFB VSS 6f   $ CMFB to OTA, 30 um
-cw_vbcm VBCM  VSS 6f
 cw_ibo  IBOTA VSS 20f  $ bias to OTA, 100 um
 cw_ibp  IBPRE VSS 20f  $ bias to preamp, 100 um
 cw_th3  TH3   VSS 12f  $ ladder to both comparators, 60 um
