@@ -117,6 +117,7 @@ xcmpl  VDD VSS SINN SINP TH5 TH3 VCM VCM VCM VSS VDD STBS STBC DL DLB strongarm
 xpre   VDD VSS RESP RESN PVOP PVON VCM PAZ PEN P2E P2 IBPRE preamp
 xnext  VDD VSS RESP RESN VCM P2E nextstage
 .include ../ip/wires.spice
+.include ../ip/core_wires.spice
 
 * DC paths (see the header)
 xdm   XM RESP RESP sky130_fd_pr__res_high_po w=0.35 l=1070

@@ -1,0 +1,292 @@
+micresidue loop_core bench: the x2 loop on the drawn core's extraction
+* The core comes from its extraction, with the OTA's input gates (VIM, VIP) and its common-mode
+* control gates (VCMFBO) moved to ports of their own by benches/loop_core.py, so that the loop
+* can be opened where the schematic loop bench (benches/loop.sp) opens it. Everything else is as
+* in that bench, whose notes hold the injections, the DC paths and the held phases.
+
+.include ../ip/bias.spice
+.include ../ip/sampnet.spice
+.include ../ip/trim.spice
+.include ../ip/inmux.spice
+.include ../ip/preamp.spice
+.include ../ip/strongarm.spice
+.include ../ip/refladder.spice
+.include fixture.spice
+
+* ------------------------------------------------------------------------------------------------
+* held: the stage's analog core held in one phase (ph1 = 1: phi1, ph1 = 0: phi2), with its own
+* supply, common-mode, reference and input sources (so that two copies do not couple through them).
+* Ports: VSS, the OTA's input pins VIP VIM, the network's XP XM, the OTA's VCMFB pin VCMFBO, cmfb's
+* VCMFB, the outputs RESP RESN, VT (the bootstrapped gate-source level, a bench source) and the
+* signal input INP INN (driven by the deck through 100 ohm).
+.subckt held VSS VIP VIM XP XM VCMFBO VCMFB RESP RESN VT INP INN params: ph1=0
+* supply and levels (bench), through a real source impedance
+vdd   VDD  VSS {vdd}
+vcms  vcms VSS {vcm}
+rcm   vcms VCM 100
+vrps  rps  VSS {vcm+vref/2}
+rrp   rps  REFP 100
+vrns  rns  VSS {vcm-vref/2}
+rrn   rns  REFN 100
+* clkgen's held outputs through 50 ohm
+vph1  ph1s VSS {ph1*vdd}
+vph2  ph2s VSS {(1-ph1)*vdd}
+rp1e  ph1s P1E  50
+rp1   ph1s P1   50
+rp1eb ph2s P1EB 50
+rp1b  ph2s P1B  50
+rp2e  ph2s P2E  50
+rp2   ph2s P2   50
+rp2eb ph1s P2EB 50
+rp2b  ph1s P2B  50
+* declogic's selects for D = 0 (gated by P2), 100 ohm
+rsmz  ph2s SMZ 100
+rspz  ph2s SPZ 100
+rsmp  VSS  SMP 100
+rsmn  VSS  SMN 100
+rspp  VSS  SPP 100
+rspn  VSS  SPN 100
+* calibration logic's controls: trim code 16, normal input, preamp off, no preset, strobes low
+rt4   VDD  T4 100
+rt3   VSS  T3 100
+rt2   VSS  T2 100
+rt1   VSS  T1 100
+rt0   VSS  T0 100
+rhs   VSS  HS 100
+rfen  VSS  FEN 100
+rfup  VSS  FUP 100
+rfz   VSS  FZ 100
+rms   VSS  MS 100
+rmr   VSS  MR 100
+rpen  VSS  PEN 100
+rpaz  VSS  PAZ 100
+rcsel VSS  CSEL 100
+rcslb VDD  CSELB 100
+rpre  VSS  PRE 100
+rstbs VSS  STBS 100
+rstbc VSS  STBC 100
+
+* the stage's blocks, as ip/stage.spice wires them (OTA inputs on VIP/VIM for the break)
+xbias  VDD VSS IBOTA IBPRE bias
+xmux   VDD VSS INP INN REFP REFN VCM SINP SINN MS MR inmux
+xcore  VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
++ SMP SMZ SMN SPP SPZ SPN IBOTA PRE VIM VIP VCMFBO VCMFB VBCM core_loop
+xtrimm VDD VSS XM REFP REFN VCM P1 P1B SMP SMZ SMN T4 T3 T2 T1 T0 HS trim
+xtrimp VDD VSS XP REFP REFN VCM P1 P1B SPP SPZ SPN T4 T3 T2 T1 T0 HS trim
+xlad   REFP REFN TH3 TH5 VSS refladder
+xcmpu  VDD VSS SINP SINN TH5 TH3 PVOP PVON VCM CSEL CSELB STBS STBC CMP DHB strongarm
+xcmpl  VDD VSS SINN SINP TH5 TH3 VCM VCM VCM VSS VDD STBS STBC DL DLB strongarm
+xpre   VDD VSS RESP RESN PVOP PVON VCM PAZ PEN P2E P2 IBPRE preamp
+xnext  VDD VSS RESP RESN VCM P2E nextstage
+.include ../ip/wires.spice
+
+* DC paths (see the header)
+xdm   XM RESP RESP sky130_fd_pr__res_high_po w=0.35 l=1070
+xdp   XP RESN RESN sky130_fd_pr__res_high_po w=0.35 l=1070
+ecm   ecm VSS vol='v(VBCM)+0.5*(v(RESP)+v(RESN))-v(VCM)'
+xdc   ecm VCMFB VSS sky130_fd_pr__res_high_po w=0.35 l=1070
+ebm   btm VSS vol='v(XM)+v(VT)'
+ebp   btp VSS vol='v(XP)+v(VT)'
+xdg1  xcore.xsamp_g1  btm btm sky130_fd_pr__res_high_po w=0.35 l=1070
+xdg33 xcore.xsamp_g33 btm btm sky130_fd_pr__res_high_po w=0.35 l=1070
+xdg3  xcore.xsamp_g3  btp btp sky130_fd_pr__res_high_po w=0.35 l=1070
+xdg11 xcore.xsamp_g11 btp btp sky130_fd_pr__res_high_po w=0.35 l=1070
+xdym  xtrimm.y  VCM VCM sky130_fd_pr__res_high_po w=0.35 l=5500
+xdyp  xtrimp.y  VCM VCM sky130_fd_pr__res_high_po w=0.35 l=5500
+.ends held
+
+* bootcopy: a sampnet clocked for one period (phi1 0-100 ns, P1E falls at 100 ns, P1 at 100.5 ns,
+* P2 high 102-198 ns; phases through 50 ohm with 200 ps edges), X, outputs and inputs at VCM through
+* 100 ohm: the bootstrapped gates' level in phi2 for the held copies.
+.subckt bootcopy VSS XM T1
+vdd   VDD  VSS {vdd}
+vcms  vcms VSS {vcm}
+rcm   vcms VCM 100
+vrps  rps  VSS {vcm+vref/2}
+rrp   rps  REFP 100
+vrns  rns  VSS {vcm-vref/2}
+rrn   rns  REFN 100
+rsp   VCM  SINP 100
+rsn   VCM  SINN 100
+rxm   VCM  XM 100
+rxp   VCM  XP 100
+rrp2  VCM  RESP 100
+rrn2  VCM  RESN 100
+vp1e  p1es  VSS pulse({vdd} 0 100n 0.2n 0.2n 102.8n 200n)
+vp1eb p1ebs VSS pulse(0 {vdd} 100n 0.2n 0.2n 102.8n 200n)
+vp1   p1s   VSS pulse({vdd} 0 100.5n 0.2n 0.2n 101.3n 200n)
+vp1b  p1bs  VSS pulse(0 {vdd} 100.5n 0.2n 0.2n 101.3n 200n)
+vp2   p2s   VSS pulse(0 {vdd} 102n 0.2n 0.2n 96n 200n)
+vp2b  p2bs  VSS pulse({vdd} 0 102n 0.2n 0.2n 96n 200n)
+rp1e  p1es  P1E  50
+rp1eb p1ebs P1EB 50
+rp1   p1s   P1   50
+rp1b  p1bs  P1B  50
+rp2   p2s   P2   50
+rp2b  p2bs  P2B  50
+rsz   p2s   SZ   100
+xsamp VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
++ VSS SZ VSS VSS SZ VSS sampnet
+* T1: the boosted node of C1's plate-a switch, probed through a 0 V source's node
+vt1   T1 xsamp.t1 0
+.ends bootcopy
+* ------------------------------------------------------------------------------------------------
+
+* bootstrapped gate-source level, set from bootcopy's transient before the AC runs
+VT    vt 0 1.55
+* signal inputs at VCM through 100 ohm (one pair a copy)
+VIN2  in2s 0 {vcm}
+RIP2  in2s inp2 100
+RIN2  in2s inn2 100
+VIN1  in1s 0 {vcm}
+RIP1  in1s inp1 100
+RIN1  in1s inn1 100
+
+* ================= phi2 copy =================
+XH2   0 vip vim xp xm ncmo ncmc resp resn vt inp2 inn2 held ph1=0
+* Tian injections: forward = OTA pin, return = network node
+VTP   vip xp dc 0 ac 0
+VTM   vim xm dc 0 ac 0
+ITP   0 xp dc 0 ac 0
+ITM   0 xm dc 0 ac 0
+VTC   ncmo ncmc dc 0 ac 0
+ITC   0 ncmc dc 0 ac 0
+
+* ================= phi1 copy (reset) =================
+XH1   0 vip1 vim1 xp1 xm1 ncmo1 ncmc1 resp1 resn1 vt inp1 inn1 held ph1=1
+VTP1  vip1 xp1 0
+VTM1  vim1 xm1 0
+VTC1  ncmo1 ncmc1 dc 0 ac 0
+ITC1  0 ncmc1 dc 0 ac 0
+
+* ================= clocked copy for the bootstrap level =================
+XBC   0 bcxm bct1 bootcopy
+
+.control
+set num_threads=1
+* bootstrap level: late in phi2 of the clocked copy (last point, 196 ns)
+tran 0.1n 196n
+let nt = length(v(bct1)) - 1
+let vt_lvl = v(bct1)[nt] - v(bcxm)[nt]
+if ( vt_lvl < 1.2 | vt_lvl > 1.9 )
+  echo "ERROR: bootstrapped gate level out of range: $&vt_lvl V"
+  quit 1
+end
+echo "info: bootstrapped gate-source level $&vt_lvl V (clocked copy, late in phi2)"
+set vtl = "$&vt_lvl"
+alter vt dc = $vtl
+op
+let ocm_mv = (0.5*(v(resp)+v(resn))-v(xh2.vcm))*1000
+let od_mv = (v(resp)-v(resn))*1000
+let vgs_held = v(xh2.xcore.xsamp_g1) - v(xm)
+let dvgs_mv = (vgs_held - $vtl)*1000
+let ocm1_mv = (0.5*(v(resp1)+v(resn1))-v(xh1.vcm))*1000
+echo "info: phi2 copy: output CM error $&ocm_mv mV, output DM $&od_mv mV, held Vgs(g1) $&vgs_held V"
+echo "info: phi1 copy: output CM error $&ocm1_mv mV"
+if ( abs(ocm_mv) > 20 | abs(od_mv) > 20 | abs(dvgs_mv) > 20 )
+  echo "ERROR: phi2 operating point off"
+  quit 1
+end
+* run (a): voltage injection
+alter vtp acmag = 1
+alter vtm acmag = 1
+alter vtm acphase = 180
+alter vtc acmag = 1
+alter vtc1 acmag = 1
+ac dec 20 1 10g
+let axd = v(xp)-v(xm)
+let aid = v(vip)-v(vim)
+let aod = v(resp)-v(resn)
+let acr = v(ncmc)
+let acf = v(ncmo)
+let arr = v(ncmc1)
+let arf = v(ncmo1)
+* run (b): current injection
+alter vtp acmag = 0
+alter vtm acmag = 0
+alter vtc acmag = 0
+alter vtc1 acmag = 0
+alter itp acmag = 1
+alter itm acmag = 1
+alter itm acphase = 180
+alter itc acmag = 1
+alter itc1 acmag = 1
+ac dec 20 1 10g
+* differential loop
+let tvd = -ac1.axd/ac1.aid
+let isd = -(i(vtp)-i(vtm))/2
+let tid = (1-isd)/isd
+let td = (tvd*tid-1)/(tvd+tid+2)
+* CM loop, phi2
+let tvc = -ac1.acr/ac1.acf
+let isc = -i(vtc)
+let tic = (1-isc)/isc
+let tc = (tvc*tic-1)/(tvc+tic+2)
+* CM loop, phi1
+let tvr = -ac1.arr/ac1.arf
+let isr = -i(vtc1)
+let tir = (1-isr)/isr
+let tr = (tvr*tir-1)/(tvr+tir+2)
+let lf = log10(real(frequency))
+let tdd = db(td)
+let tdp = 180/pi*cph(td)
+let tcd = db(tc)
+let tcp = 180/pi*cph(tc)
+let trd = db(tr)
+let a0v = abs(ac1.aod/ac1.aid)
+* crossovers: first fall of |T| through 0 dB, interpolated in log frequency (no meas: its result
+* lines would read as figures, and a failed meas keeps an old value)
+let np = length(lf)
+let ugf = -1
+let phd = 0
+let ugfc = -1
+let phc = 0
+let k = 0
+while k < np - 1
+  if ( ugf < 0 & tdd[k] >= 0 & tdd[k+1] < 0 )
+    let fr = tdd[k]/(tdd[k]-tdd[k+1])
+    let ugf = 10^(lf[k] + fr*(lf[k+1]-lf[k]))
+    let phd = tdp[k] + fr*(tdp[k+1]-tdp[k])
+  end
+  if ( ugfc < 0 & tcd[k] >= 0 & tcd[k+1] < 0 )
+    let fr = tcd[k]/(tcd[k]-tcd[k+1])
+    let ugfc = 10^(lf[k] + fr*(lf[k+1]-lf[k]))
+    let phc = tcp[k] + fr*(tcp[k+1]-tcp[k])
+  end
+  let k = k + 1
+end
+if ( ugf <= 0 | ugfc <= 0 )
+  echo "ERROR: loop-gain crossover not found"
+  quit 1
+end
+* A0 at 10 Hz: point 20 of 20 a decade from 1 Hz
+let a0 = a0v[20]
+let pm_deg = 180 + phd
+let cm_pm_deg = 180 + phc
+let ugf_mhz = ugf/1e6
+let cm_ugf_mhz = ugfc/1e6
+let a0_db = 20*log10(a0)
+let cm_lg_reset_db = vecmax(trd)
+let fig = vector(6)
+let fig[0] = pm_deg
+let fig[1] = cm_pm_deg
+let fig[2] = ugf_mhz
+let fig[3] = cm_ugf_mhz
+let fig[4] = a0_db
+let fig[5] = cm_lg_reset_db
+let k = 0
+while k < 6
+  if ( fig[k] ne fig[k] | abs(fig[k]) > 1e6 )
+    echo "ERROR: figure not finite"
+    quit 1
+  end
+  let k = k + 1
+end
+echo "pm_deg = $&pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
+echo "cm_pm_deg = $&cm_pm_deg"
+echo "cm_ugf_mhz = $&cm_ugf_mhz"
+echo "a0_db = $&a0_db"
+echo "cm_lg_reset_db = $&cm_lg_reset_db"
+.endc
+.end
