@@ -133,3 +133,36 @@ each block's list. Figures name the bench and corner that made them (schematic, 
 - **The whole-stage benches take long**: about 2 minutes of CPU per simulated microsecond (~700
   transistors); the sign-off run of the five corners and 30 seeds took 90 minutes on 8 cores, the
   calibration bench (two calibrations from a supply ramp, 19 us) about 75 minutes of it.
+
+## Core layout (layout/core.tcl)
+
+We draw the core from its schematic: each device is a kit device cell from Magic's generator,
+placed in an NMOS row above a lower channel and a PMOS row below an upper channel, with one metal2
+track a net in each channel and metal3 risers. Figures below are from the C-only extraction
+(`signoff extract signoff/core.toml core`) and from `signoff sim signoff/micresidue.toml BENCH
+--corner tt` with the core's layout key set on a scratch copy.
+
+- **Plate-a parasitics did not match between main and counterpart.** With all devices in one pair
+  of rows, the static parasitics of the plates differed by Cp1 - Cp11 + Cp3 - Cp33 = -8.45 fF, which
+  would put about 0.4 % into the signal gain. Fix: the plate-a switches of one side and its row of
+  capacitors (C1 C33 C33 C1 between dummies) are one cell, placed twice, the second time mirrored;
+  the mirrored row reads C11 C3 C3 C11. The difference is now 0.000 fF, and no plate-a lane runs
+  beside another capacitor's bottom plate (alternate units are mirrored, so top plates face top
+  plates across each gap).
+- **XP ran 44 fF beside P2B and 24 fF beside plate b of C3** in the shared lower channel, while XM
+  did not: a clock step on one OTA input only. Fix: the OTA is a cell of its own between the two
+  plate-a cells, reached by short metal4 bridges; XM and XP run on tracks of their own at the far
+  edge of the OTA's channel, with a supply shield beside each. Their clock couplings are now equal
+  (P2B 0.71 fF on each).
+- **The extracted stage lost 1.1 % of gain at tt**, with the residue still moving by 1.5 mV late
+  in phi2. Cause: neighbouring tracks coupled the OTA's booster outputs to each other and to the
+  folding nodes (gpm to gpp 29 fF, gpm to fp 26 fF) and the CMFB's sense node to one output only
+  (VCMFB to RESN 44 fF, to RESP 4 fF). Fix: a supply shield row after every signal row in the OTA and
+  the CMFB channels. Gain error on the extraction 0.033 % at tt.
+- **Open: settling on the extraction.** With the shields the residue misses 0.05 % at 40 ns (0.47 %
+  at tt, 11.6 % at ss_hot): the shields load each booster output with about 90 fF and each output
+  with about 250 fF, so the boosters' doublet settles slowly. A wider track pitch (1.3 um) without
+  shields still left 11 to 17 fF between booster nodes, and a connectivity order of the OTA's rows
+  without shields 15 to 35 fF. The OTA needs a compact layout of its own, each booster beside its
+  cascode, before the stage benches can run on the extraction; until then they run on the
+  schematic and the extracted rows stay in signoff/pending.
