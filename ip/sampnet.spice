@@ -34,11 +34,15 @@
 .subckt sampnet VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
 + SMP SMZ SMN SPP SPZ SPN
 
-* ---- capacitors: 15.66 um square = (15.81 um)^2 x 2 fF/um^2 = 0.500 pF; one instance each (own mismatch draw)
-xc1 a1 b1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1                                      ; 0.5 pF unit, c0 = plate a
-xc3 a3 b3 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1                                      ; 0.5 pF unit, c0 = plate a
-xc11 a11 b11 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1                                   ; 0.5 pF unit, c0 = plate a
-xc33 a33 b33 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1                                   ; 0.5 pF unit, c0 = plate a
+* ---- capacitors: two 11.07 um square units each, the same area as one 15.66 um square (0.5 pF)
+xc1a a1 b1 sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07 ; 0.25 pF unit, c0 = plate a
+xc1b a1 b1 sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07 ; second unit, own mismatch draw
+xc3a a3 b3 sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07 ; 0.25 pF unit, c0 = plate a
+xc3b a3 b3 sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07 ; second unit, own mismatch draw
+xc11a a11 b11 sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07 ; 0.25 pF unit, c0 = plate a
+xc11b a11 b11 sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07 ; second unit, own mismatch draw
+xc33a a33 b33 sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07 ; 0.25 pF unit, c0 = plate a
+xc33b a33 b33 sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07 ; second unit, own mismatch draw
 
 * ---- PLATE-A PHI1 SWITCHES (P1E)
 * Kept at minimum size: while a plate-a gate turns off, its own injection moves SINP and SINN apart,
