@@ -72,6 +72,15 @@
 .include ../ip/refladder.spice
 .include fixture.spice
 
+* core_open: the core's blocks as ip/core.spice wires them, with the OTA's inputs (VIP, VIM) and
+* its common-mode control (VCMFBO) on ports of their own, where the bench opens the loops
+.subckt core_open VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
++ SMP SMZ SMN SPP SPZ SPN IB PRE VIP VIM VCMFBO VCMFB VBCM
+xsamp VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
++ SMP SMZ SMN SPP SPZ SPN sampnet
+xota  VDD VSS VIP VIM RESP RESN VCMFBO VBCM IB ota
+xcmfb RESP RESN VCM VBCM VCMFB P1 P1B P2 P2B VDD VSS PRE cmfb
+.ends core_open
 * ------------------------------------------------------------------------------------------------
 * held: the stage's analog core held in one phase (ph1 = 1: phi1, ph1 = 0: phi2), with its own
 * supply, common-mode, reference and input sources (so that two copies do not couple through them).
@@ -128,12 +137,10 @@ rstbc VSS  STBC 100
 * the stage's blocks, as ip/stage.spice wires them (OTA inputs on VIP/VIM for the break)
 xbias  VDD VSS IBOTA IBPRE bias
 xmux   VDD VSS INP INN REFP REFN VCM SINP SINN MS MR inmux
-xsamp  VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
-+ SMP SMZ SMN SPP SPZ SPN sampnet
+xcore  VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
++ SMP SMZ SMN SPP SPZ SPN IBOTA PRE VIP VIM VCMFBO VCMFB VBCM core_open
 xtrimm VDD VSS XM REFP REFN VCM P1 P1B SMP SMZ SMN T4 T3 T2 T1 T0 HS trim
 xtrimp VDD VSS XP REFP REFN VCM P1 P1B SPP SPZ SPN T4 T3 T2 T1 T0 HS trim
-xota   VDD VSS VIP VIM RESP RESN VCMFBO VBCM IBOTA ota
-xcmfb  RESP RESN VCM VBCM VCMFB P1 P1B P2 P2B VDD VSS PRE cmfb
 xlad   REFP REFN TH3 TH5 VSS refladder
 xcmpu  VDD VSS SINP SINN TH5 TH3 PVOP PVON VCM CSEL CSELB STBS STBC CMP DHB strongarm
 xcmpl  VDD VSS SINN SINP TH5 TH3 VCM VCM VCM VSS VDD STBS STBC DL DLB strongarm
@@ -149,10 +156,10 @@ ecm   ecm VSS vol='v(VBCM)+0.5*(v(RESP)+v(RESN))-v(VCM)'
 xdc   ecm VCMFB VSS sky130_fd_pr__res_high_po w=0.35 l=1070
 ebm   btm VSS vol='v(XM)+v(VT)'
 ebp   btp VSS vol='v(XP)+v(VT)'
-xdg1  xsamp.g1  btm btm sky130_fd_pr__res_high_po w=0.35 l=1070
-xdg33 xsamp.g33 btm btm sky130_fd_pr__res_high_po w=0.35 l=1070
-xdg3  xsamp.g3  btp btp sky130_fd_pr__res_high_po w=0.35 l=1070
-xdg11 xsamp.g11 btp btp sky130_fd_pr__res_high_po w=0.35 l=1070
+xdg1  xcore.xsamp.g1  btm btm sky130_fd_pr__res_high_po w=0.35 l=1070
+xdg33 xcore.xsamp.g33 btm btm sky130_fd_pr__res_high_po w=0.35 l=1070
+xdg3  xcore.xsamp.g3  btp btp sky130_fd_pr__res_high_po w=0.35 l=1070
+xdg11 xcore.xsamp.g11 btp btp sky130_fd_pr__res_high_po w=0.35 l=1070
 xdym  xtrimm.y  VCM VCM sky130_fd_pr__res_high_po w=0.35 l=5500
 xdyp  xtrimp.y  VCM VCM sky130_fd_pr__res_high_po w=0.35 l=5500
 .ends held
@@ -240,7 +247,7 @@ alter vt dc = $vtl
 op
 let ocm_mv = (0.5*(v(resp)+v(resn))-v(xh2.vcm))*1000
 let od_mv = (v(resp)-v(resn))*1000
-let vgs_held = v(xh2.xsamp.g1) - v(xm)
+let vgs_held = v(xh2.xcore.xsamp.g1) - v(xm)
 let dvgs_mv = (vgs_held - $vtl)*1000
 let ocm1_mv = (0.5*(v(resp1)+v(resn1))-v(xh1.vcm))*1000
 echo "info: phi2 copy: output CM error $&ocm_mv mV, output DM $&od_mv mV, held Vgs(g1) $&vgs_held V"

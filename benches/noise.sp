@@ -30,7 +30,7 @@
 * vn_in_uv = sqrt(vn_phi1_in^2 + vn_phi2_in^2) in uV rms (row noise: at most 200 uV at 85 C). Also
 *   printed: vn_phi1_uv, vn_phi2_uv (input-referred, uV rms). All three are .noise ESTIMATES.
 * Tool checks: the kit's poly resistors make noise in .noise here (the deck fails if the OTA's
-*   reference resistor xota.xrb1 or the DC path xdm contributes none); no nfet_g5v0d10v5 is used
+*   reference resistor xota.xrb1a or the DC path xdm contributes none); no nfet_g5v0d10v5 is used
 *   anywhere in the stage (whose fully-on state the kit gives negative thermal noise); KLU is not
 *   selected (it breaks .noise).
 * Run (signoff sim, schematic, 85 C): tt: vn_phi1 89.5, vn_phi2 137.9, vn_in 164.4 uV; ss_hot: 83.1,
@@ -49,6 +49,15 @@
 .include ../ip/refladder.spice
 .include fixture.spice
 
+* core_open: the core's blocks as ip/core.spice wires them, with the OTA's inputs (VIP, VIM) and
+* its common-mode control (VCMFBO) on ports of their own, where the bench opens the loops
+.subckt core_open VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
++ SMP SMZ SMN SPP SPZ SPN IB PRE VIP VIM VCMFBO VCMFB VBCM
+xsamp VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
++ SMP SMZ SMN SPP SPZ SPN sampnet
+xota  VDD VSS VIP VIM RESP RESN VCMFBO VBCM IB ota
+xcmfb RESP RESN VCM VBCM VCMFB P1 P1B P2 P2B VDD VSS PRE cmfb
+.ends core_open
 * ------------------------------------------------------------------------------------------------
 * held: the stage's analog core held in one phase (ph1 = 1: phi1, ph1 = 0: phi2), with its own
 * supply, common-mode, reference and input sources (so that two copies do not couple through them).
@@ -105,12 +114,10 @@ rstbc VSS  STBC 100
 * the stage's blocks, as ip/stage.spice wires them (OTA inputs on VIP/VIM for the break)
 xbias  VDD VSS IBOTA IBPRE bias
 xmux   VDD VSS INP INN REFP REFN VCM SINP SINN MS MR inmux
-xsamp  VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
-+ SMP SMZ SMN SPP SPZ SPN sampnet
+xcore  VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
++ SMP SMZ SMN SPP SPZ SPN IBOTA PRE VIP VIM VCMFBO VCMFB VBCM core_open
 xtrimm VDD VSS XM REFP REFN VCM P1 P1B SMP SMZ SMN T4 T3 T2 T1 T0 HS trim
 xtrimp VDD VSS XP REFP REFN VCM P1 P1B SPP SPZ SPN T4 T3 T2 T1 T0 HS trim
-xota   VDD VSS VIP VIM RESP RESN VCMFBO VBCM IBOTA ota
-xcmfb  RESP RESN VCM VBCM VCMFB P1 P1B P2 P2B VDD VSS PRE cmfb
 xlad   REFP REFN TH3 TH5 VSS refladder
 xcmpu  VDD VSS SINP SINN TH5 TH3 PVOP PVON VCM CSEL CSELB STBS STBC CMP DHB strongarm
 xcmpl  VDD VSS SINN SINP TH5 TH3 VCM VCM VCM VSS VDD STBS STBC DL DLB strongarm
@@ -126,10 +133,10 @@ ecm   ecm VSS vol='v(VBCM)+0.5*(v(RESP)+v(RESN))-v(VCM)'
 xdc   ecm VCMFB VSS sky130_fd_pr__res_high_po w=0.35 l=1070
 ebm   btm VSS vol='v(XM)+v(VT)'
 ebp   btp VSS vol='v(XP)+v(VT)'
-xdg1  xsamp.g1  btm btm sky130_fd_pr__res_high_po w=0.35 l=1070
-xdg33 xsamp.g33 btm btm sky130_fd_pr__res_high_po w=0.35 l=1070
-xdg3  xsamp.g3  btp btp sky130_fd_pr__res_high_po w=0.35 l=1070
-xdg11 xsamp.g11 btp btp sky130_fd_pr__res_high_po w=0.35 l=1070
+xdg1  xcore.xsamp.g1  btm btm sky130_fd_pr__res_high_po w=0.35 l=1070
+xdg33 xcore.xsamp.g33 btm btm sky130_fd_pr__res_high_po w=0.35 l=1070
+xdg3  xcore.xsamp.g3  btp btp sky130_fd_pr__res_high_po w=0.35 l=1070
+xdg11 xcore.xsamp.g11 btp btp sky130_fd_pr__res_high_po w=0.35 l=1070
 xdym  xtrimm.y  VCM VCM sky130_fd_pr__res_high_po w=0.35 l=5500
 xdyp  xtrimp.y  VCM VCM sky130_fd_pr__res_high_po w=0.35 l=5500
 .ends held
@@ -204,7 +211,7 @@ alter vt dc = $vtl
 op
 let ocm_mv = (0.5*(v(resp2)+v(resn2))-v(xh2.vcm))*1000
 let od_mv = (v(resp2)-v(resn2))*1000
-let dvgs_mv = (v(xh2.xsamp.g1) - v(xm2) - $vtl)*1000
+let dvgs_mv = (v(xh2.xcore.xsamp.g1) - v(xm2) - $vtl)*1000
 echo "info: phi2 copy: output CM error $&ocm_mv mV, output DM $&od_mv mV, Vgs(g1) off the clocked level by $&dvgs_mv mV"
 if ( abs(ocm_mv) > 20 | abs(od_mv) > 20 | abs(dvgs_mv) > 20 )
   echo "ERROR: phi2 operating point off"
@@ -215,7 +222,7 @@ end
 * (numbers carried between analyses in shell variables: each analysis makes a new plot)
 set p1sum = "0"
 foreach c 1 3 11 33
-  noise v(xh1.xsamp.a$c, xh1.xsamp.b$c) vin1 dec 10 1k 100g 1
+  noise v(xh1.xcore.xsamp.a$c, xh1.xcore.xsamp.b$c) vin1 dec 10 1k 100g 1
   let aid2 = 0
   let aid2 = aid2 + onoise_total_r.xh1.xdm.rbody^2 + onoise_total_r.xh1.xdm.rhead^2
   let aid2 = aid2 + onoise_total_r.xh1.xdp.rbody^2 + onoise_total_r.xh1.xdp.rhead^2
@@ -252,9 +259,9 @@ let aid2 = aid2 + onoise_total_r.xh2.xdym.rbody^2 + onoise_total_r.xh2.xdym.rhea
 let aid2 = aid2 + onoise_total_r.xh2.xdyp.rbody^2 + onoise_total_r.xh2.xdyp.rhead^2
 let rpaid = onoise_total_r.xh2.xdm.rbody
 let ra_nv = rpaid*1e9
-let rpoly = onoise_total_r.xh2.xota.xrb1.rbody
+let rpoly = onoise_total_r.xh2.xcore.xota.xrb1a.rbody
 let rp_nv = rpoly*1e9
-echo "info: poly resistors in .noise: DC path xdm $&ra_nv nV rms at the output; the OTA's shared reference xota.xrb1 $&rp_nv nV (common mode)"
+echo "info: poly resistors in .noise: DC path xdm $&ra_nv nV rms at the output; the OTA's shared reference xota.xrb1a (one of its six segments) $&rp_nv nV (common mode)"
 if ( rpaid <= 0 )
   echo "ERROR: a poly resistor makes no noise"
   quit 1

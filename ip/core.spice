@@ -9,5 +9,4 @@ xsamp VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
 + SMP SMZ SMN SPP SPZ SPN sampnet
 xota  VDD VSS XP XM RESP RESN VCMFB VBCM IB ota
 xcmfb RESP RESN VCM VBCM VCMFB P1 P1B P2 P2B VDD VSS PRE cmfb
-.include core_wires.spice
 .ends core

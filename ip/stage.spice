@@ -65,4 +65,5 @@ xpre   VDD VSS RESP RESN PVOP PVON VCM PAZ PEN P2E P2 IBPRE preamp
 * CMP is the upper comparator's Q: the sub-ADC's upper decision (DH of declogic), and the
 * calibration decision while CSEL is high
 .include wires.spice
+.include core_wires.spice
 .ends stage
