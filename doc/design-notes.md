@@ -107,6 +107,8 @@ each block's list. Figures name the bench and corner that made them (schematic, 
     | settle (ss_hot) | settle_err_pct 0.0026 |
     | noise (tt, 85 C, estimate) | vn_in_uv 165.3 |
     | function (tt) | residue_err_mv 0.079, power_mw 0.743 |
+    | gain (tt, 30 mismatch seeds) | gain_dev_pct sigma 0.0058 (was 0.0175) |
+    | gain (tt, 30 mismatch seeds) | refterm_pretrim_pct -0.065 to +0.054 |
 
     sampnet_charge holds X at VCM, so it reads the network's own error and not the stage's. Gate to
     channel of the plate-a switches peaks at 1.50 V (ss_cold), 1.59 V (ff_cold) and 1.62 V (ff_hot),
