@@ -43,6 +43,9 @@ xn2 Y YB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4
 
 * sources: the bench's common mode and reference through 100 ohm a side, and the clock through
 * 50 ohm with 200 ps edges, high (phi1) for the first half of each period
+* The clock is high at t = 0, so the operating point is solved in phi1 with the sampling network,
+* the outputs and the next stage reset to VCM. Started in phi2, XM and XP float and the operating
+* point converged only by ngspice's transient fallback.
 .subckt benchsrc vcm refp refn clk
 vvcm vcms 0 {vcm}
 rvcm vcms vcm 100
@@ -50,7 +53,7 @@ vrp refps 0 {vcm+vref/2}
 rrp refps refp 100
 vrn refns 0 {vcm-vref/2}
 rrn refns refn 100
-vclk clks 0 pulse(0 {vdd} 0 0.2n 0.2n {tper/2-0.2n} {tper})
+vclk clks 0 pulse({vdd} 0 {tper/2} 0.2n 0.2n {tper/2-0.2n} {tper})
 rclk clks clk 50
 .ends benchsrc
 
