@@ -21,6 +21,7 @@ EDGE = 1e-9
 FUNCTION_VINS = [-0.6, -0.5, -0.4, -0.3, -0.2, -0.17, -0.13, -0.05,
                  0.05, 0.13, 0.17, 0.2, 0.3, 0.4, 0.5, 0.6]
 SETTLE_VINS = [0.6, -0.6, 0.6, -0.6]
+STAGE_T0 = 0.2e-6  # first measured conversion of the function, gain and settle benches, after one idle cycle
 CAL_T0 = 8.4e-6  # first measurement conversion of the cal bench, after done (about 8.1 us)
 CAL_RAMP = 0.95e-6  # the cal bench's supply ramp (tramp_cal), off the clock's edges
 
@@ -65,9 +66,10 @@ def force_lines(t0, plan, tag=""):
 
 
 BLOCKS = {
-    "benches/function.sp": lambda: vin_pair(1e-6, FUNCTION_VINS),
-    "benches/gain.sp": lambda: vin_pair(1e-6, [v for _, v, _ in GAIN_PLAN]) + force_lines(1e-6, GAIN_PLAN),
-    "benches/settle.sp": lambda: vin_pair(1e-6, SETTLE_VINS),
+    "benches/function.sp": lambda: vin_pair(STAGE_T0, FUNCTION_VINS),
+    "benches/gain.sp": lambda: (vin_pair(STAGE_T0, [v for _, v, _ in GAIN_PLAN])
+                                + force_lines(STAGE_T0, GAIN_PLAN)),
+    "benches/settle.sp": lambda: vin_pair(STAGE_T0, SETTLE_VINS),
     "benches/cal.sp": lambda: (vin_pair(CAL_T0, [v for _, v, _ in CAL_PLAN], ramp=CAL_RAMP)
                                + force_lines(CAL_T0, CAL_PLAN)),
 }

@@ -20,7 +20,7 @@ figure is printed from an input that could not be read.
 Usage: measure.py KIND FILE [FILE ...] [--vdd V] [--from T] [options]
   function  staircase with own decisions: residue_err_mv, out_cm_mv, power_mw, conversions
   gain      forced decisions at the points of the gain bench: gain_err_pct, gain_dev_pct,
-            refterm_pretrim_pct, vref_mv
+            refterm_pretrim_pct, vref_mv (--plan mismatch: the six conversions of a mismatch sample)
   settle    full-scale steps: settle_err_pct
   cal       after calibration, one file per calibration run: refterm_err_pct, cal_cycles, cal_code
 """
@@ -198,10 +198,13 @@ def gain_figures(c, plan):
 
     Labels: 'm1'/'m2' ends of the D = -1 region, 'z1'/'z2' of D = 0, 'p1'/'p2' of D = +1,
     'tp0'/'tp1' at +Vref/4 with D = 0 / +1, 'tm0'/'tm1' at -Vref/4 with D = 0 / -1.
-    G is the worst region's end-point slope; the reference term is taken against the D = 0 slope.
+    G is the worst end-point slope of the regions that the plan holds (the mismatch plan holds the
+    D = 0 region alone); the reference term is taken against the D = 0 slope.
     """
     by = check_plan(c, plan)
-    g = {"m": slope(c, by, "m1", "m2"), "z": slope(c, by, "z1", "z2"), "p": slope(c, by, "p1", "p2")}
+    g = {r: slope(c, by, f"{r}1", f"{r}2") for r in ("m", "z", "p") if f"{r}1" in by or f"{r}2" in by}
+    if "z" not in g:
+        raise MeasureError("the plan lacks the D = 0 region")
     dev = {r: (g[r] / 2.0 - 1.0) * 100.0 for r in g}
     worst = max(dev, key=lambda r: abs(dev[r]))
     rt = refterm(c, by, g["z"])
@@ -211,7 +214,7 @@ def gain_figures(c, plan):
         "refterm_pretrim_pct": rt["signed_worst"],
         "refterm_abs_pct": rt["abs_worst"],
         "vref_mv": rt["vref"] * 1e3,
-        "g_m": g["m"], "g_z": g["z"], "g_p": g["p"],
+        "slopes": g,
     }
 
 
@@ -286,13 +289,16 @@ def cal_run(w, vdd, t_from, plan, period):
             "err_abs": rt["abs_worst"], "err_signed": rt["signed_worst"], "vref": rt["vref"]}
 
 
-# the conversions of the gain measurement, in the order the gain and cal benches run them
-GAIN_PLAN = [
-    ("m1", -0.60, -1), ("m2", -0.10, -1),
+# the conversions of the gain bench, in the order it runs them; a mismatch sample records only the
+# first six (G from the D = 0 slope, K at both transitions)
+GAIN_MISMATCH_PLAN = [
     ("z1", -0.25, 0), ("z2", 0.25, 0),
-    ("p1", 0.10, 1), ("p2", 0.60, 1),
     ("tp0", 0.15, 0), ("tp1", 0.15, 1),
     ("tm0", -0.15, 0), ("tm1", -0.15, -1),
+]
+GAIN_PLAN = GAIN_MISMATCH_PLAN + [
+    ("m1", -0.60, -1), ("m2", -0.10, -1),
+    ("p1", 0.10, 1), ("p2", 0.60, 1),
 ]
 
 # the conversions that the cal bench runs after calibration, with the chosen code
@@ -313,6 +319,8 @@ def main(argv=None):
                     help="first sampling instant of the measurement (s)")
     ap.add_argument("--period", type=float, default=200e-9)
     ap.add_argument("--settle", type=float, default=40e-9)
+    ap.add_argument("--plan", choices=["full", "mismatch"], default="full",
+                    help="gain: the whole plan, or the six conversions of a mismatch sample")
     a = ap.parse_args(argv)
     try:
         base = ["time", "clk", "xst.p1e", "p2e", "inp", "inn", "refp", "refn", "resp",
@@ -331,7 +339,13 @@ def main(argv=None):
                 raise MeasureError("gain takes one file")
             w = load(a.files[0], base)
             c = read_conversions(w, a.vdd, a.t_from)
-            g = gain_figures(c, GAIN_PLAN)
+            plan = GAIN_PLAN if a.plan == "full" else GAIN_MISMATCH_PLAN
+            g = gain_figures(c, plan)
+            for k, (label, _, _) in enumerate(plan):
+                print(f"# {label}: vin {c['vin'][k]*1e3:+9.3f} mV  D {c['d'][k]:+d}  "
+                      f"R {c['res'][k]*1e3:+9.3f} mV")
+            for region, value in g["slopes"].items():
+                print(f"# slope {region}: {value:.6f}")
             out = {k: g[k] for k in ("gain_err_pct", "gain_dev_pct", "refterm_pretrim_pct", "vref_mv")}
         elif a.kind == "settle":
             if len(a.files) != 1:

@@ -129,11 +129,11 @@ class Function(unittest.TestCase):
         self.assertAlmostEqual(f["residue_err_mv"], 1200.0, delta=1.0)
 
 
-def gain_convs(gm, gz, gp, kp, km, vref=0.6):
-    """Residues of the gain plan for region slopes gm, gz, gp and reference terms kp (at +Vt),
+def gain_convs(gm, gz, gp, kp, km, vref=0.6, plan=M.GAIN_PLAN):
+    """Residues of a gain plan for region slopes gm, gz, gp and reference terms kp (at +Vt),
     km (at -Vt), as K Vref."""
     out = []
-    for label, v, d in M.GAIN_PLAN:
+    for label, v, d in plan:
         if label in ("m1", "m2"):
             r = gm * v + km * vref
         elif label in ("p1", "p2"):
@@ -149,10 +149,10 @@ def gain_convs(gm, gz, gp, kp, km, vref=0.6):
 
 
 class Gain(unittest.TestCase):
-    def fig(self, **kw):
-        w = build(gain_convs(**kw))
+    def fig(self, plan=M.GAIN_PLAN, **kw):
+        w = build(gain_convs(plan=plan, **kw))
         c = M.read_conversions(w, VDD, 1.05e-6)
-        return M.gain_figures(c, M.GAIN_PLAN)
+        return M.gain_figures(c, plan)
 
     def test_known_gain(self):
         g = self.fig(gm=2.002, gz=2.002, gp=2.002, kp=1.001, km=1.001)
@@ -184,13 +184,49 @@ class Gain(unittest.TestCase):
         self.assertAlmostEqual(g["refterm_pretrim_pct"], 0.0, delta=1e-4)
         self.assertAlmostEqual(g["gain_err_pct"], 0.5, delta=1e-4)
 
-    def test_wrong_forced_decision_fails(self):
-        convs = gain_convs(2.0, 2.0, 2.0, 1.0, 1.0)
-        v, d, r = convs[0]
-        convs[0] = (v, 0, r)
-        c = M.read_conversions(build(convs), VDD, 1.05e-6)
+    def test_mismatch_plan_is_the_first_six(self):
+        self.assertEqual(len(M.GAIN_MISMATCH_PLAN), 6)
+        self.assertEqual(M.GAIN_PLAN[:6], M.GAIN_MISMATCH_PLAN)
+
+    def test_mismatch_plan_takes_the_zero_region(self):
+        # the D = -1 and D = +1 regions are 0.4 % off, which a six-conversion record does not hold
+        for gz, dev in ((2.003, 0.15), (1.997, -0.15)):
+            g = self.fig(plan=M.GAIN_MISMATCH_PLAN, gm=1.992, gz=gz, gp=2.008, kp=gz / 2, km=gz / 2)
+            self.assertAlmostEqual(g["gain_dev_pct"], dev, delta=1e-4)
+            self.assertAlmostEqual(g["gain_err_pct"], abs(dev), delta=1e-4)
+            self.assertAlmostEqual(g["refterm_pretrim_pct"], 0.0, delta=1e-4)
+            self.assertEqual(sorted(g["slopes"]), ["z"])
+
+    def test_mismatch_plan_on_a_whole_record(self):
+        w = build(gain_convs(1.992, 2.003, 2.008, 1.0045, 0.999))
+        c = M.read_conversions(w, VDD, 1.05e-6)
+        g = M.gain_figures(c, M.GAIN_MISMATCH_PLAN)
+        self.assertAlmostEqual(g["gain_dev_pct"], 0.15, delta=1e-4)
+        self.assertAlmostEqual(g["refterm_pretrim_pct"], 0.3, delta=1e-3)
+
+    def test_whole_plan_on_a_mismatch_record_fails(self):
+        w = build(gain_convs(2.0, 2.0, 2.0, 1.0, 1.0, plan=M.GAIN_MISMATCH_PLAN))
+        c = M.read_conversions(w, VDD, 1.05e-6)
         with self.assertRaises(M.MeasureError):
             M.gain_figures(c, M.GAIN_PLAN)
+
+    def test_plan_without_zero_region_fails(self):
+        plan = [p for p in M.GAIN_PLAN if p[0] not in ("z1", "z2")]
+        w = build(gain_convs(2.0, 2.0, 2.0, 1.0, 1.0, plan=plan))
+        c = M.read_conversions(w, VDD, 1.05e-6)
+        with self.assertRaises(M.MeasureError):
+            M.gain_figures(c, plan)
+
+    def test_wrong_forced_decision_fails(self):
+        # D = 0 read as +1 on z1, and D = +1 read as 0 on tp1
+        for k, wrong in ((0, 1), (3, 0)):
+            convs = gain_convs(2.0, 2.0, 2.0, 1.0, 1.0)
+            v, d, r = convs[k]
+            self.assertNotEqual(d, wrong)
+            convs[k] = (v, wrong, r)
+            c = M.read_conversions(build(convs), VDD, 1.05e-6)
+            with self.assertRaises(M.MeasureError):
+                M.gain_figures(c, M.GAIN_PLAN)
 
 
 class Settle(unittest.TestCase):
@@ -225,6 +261,20 @@ class Cli(unittest.TestCase):
         self.assertEqual(r.returncode, 0, r.stderr)
         f = figures(r.stdout)
         self.assertAlmostEqual(f["residue_err_mv"], 1.0, delta=0.02)
+
+    def test_cli_gain_plans(self):
+        write(build(gain_convs(1.992, 2.003, 2.008, 1.0015, 1.0015, plan=M.GAIN_MISMATCH_PLAN)), self.path)
+        r = run_cli("gain", self.path, "--vdd", "1.8", "--from", "1.05e-6", "--plan", "mismatch")
+        self.assertEqual(r.returncode, 0, r.stderr)
+        f = figures(r.stdout)
+        self.assertAlmostEqual(f["gain_dev_pct"], 0.15, delta=1e-4)
+        self.assertAlmostEqual(f["refterm_pretrim_pct"], 0.0, delta=1e-4)
+        r = run_cli("gain", self.path, "--vdd", "1.8", "--from", "1.05e-6")
+        self.assertNotEqual(r.returncode, 0)
+        self.assertNotIn("gain_err_pct", r.stdout)
+        r = run_cli("gain", self.path, "--vdd", "1.8", "--from", "1.05e-6", "--plan", "six")
+        self.assertNotEqual(r.returncode, 0)
+        self.assertNotIn("gain_err_pct", r.stdout)
 
     def test_missing_file(self):
         r = run_cli("function", self.path, "--vdd", "1.8", "--from", "1e-6")
