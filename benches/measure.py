@@ -193,18 +193,20 @@ def slope(c, by, a, b):
     return (c["res"][kb] - c["res"][ka]) / (c["vin"][kb] - c["vin"][ka])
 
 
-def gain_figures(c, plan):
-    """plan: list of (label, vin_nominal, d_forced) per conversion, in order.
+def gain_figures(c, plan, regions):
+    """plan: list of (label, vin_nominal, d_forced) per conversion, in order; regions: the two
+    labels that end each region, {'m': D = -1, 'z': D = 0, 'p': D = +1}.
 
-    Labels: 'm1'/'m2' ends of the D = -1 region, 'z1'/'z2' of D = 0, 'p1'/'p2' of D = +1,
-    'tp0'/'tp1' at +Vref/4 with D = 0 / +1, 'tm0'/'tm1' at -Vref/4 with D = 0 / -1.
-    G is the worst end-point slope of the regions that the plan holds (the mismatch plan holds the
-    D = 0 region alone); the reference term is taken against the D = 0 slope.
+    Labels 'tp0'/'tp1' are at +Vref/4 with D = 0 / +1, 'tm0'/'tm1' at -Vref/4 with D = 0 / -1.
+    G is the worst region's end-point slope; the reference term is taken against the D = 0 slope.
     """
     by = check_plan(c, plan)
-    g = {r: slope(c, by, f"{r}1", f"{r}2") for r in ("m", "z", "p") if f"{r}1" in by or f"{r}2" in by}
-    if "z" not in g:
-        raise MeasureError("the plan lacks the D = 0 region")
+    if sorted(regions) != ["m", "p", "z"]:
+        raise MeasureError(f"regions {sorted(regions)}, not m, z and p")
+    for ends in regions.values():
+        if not set(ends) <= set(by):
+            raise MeasureError(f"the plan lacks {ends[0]} or {ends[1]}")
+    g = {r: slope(c, by, *regions[r]) for r in ("m", "z", "p")}
     dev = {r: (g[r] / 2.0 - 1.0) * 100.0 for r in g}
     worst = max(dev, key=lambda r: abs(dev[r]))
     rt = refterm(c, by, g["z"])
@@ -289,17 +291,19 @@ def cal_run(w, vdd, t_from, plan, period):
             "err_abs": rt["abs_worst"], "err_signed": rt["signed_worst"], "vref": rt["vref"]}
 
 
-# the conversions of the gain bench, in the order it runs them; a mismatch sample records only the
-# first six (G from the D = 0 slope, K at both transitions)
-GAIN_MISMATCH_PLAN = [
-    ("z1", -0.25, 0), ("z2", 0.25, 0),
-    ("tp0", 0.15, 0), ("tp1", 0.15, 1),
-    ("tm0", -0.15, 0), ("tm1", -0.15, -1),
+# the conversions of the gain bench, in the order it runs them, and the ends of its regions
+# (D = -1: -0.6 to -0.1 V, D = 0: -0.25 to +0.25 V, D = +1: +0.1 to +0.6 V)
+GAIN_PLAN = [
+    ("m1", -0.60, -1), ("tm1", -0.15, -1), ("tm0", -0.15, 0),
+    ("tp0", 0.15, 0), ("tp1", 0.15, 1), ("p2", 0.60, 1),
+    ("m2", -0.10, -1), ("z1", -0.25, 0), ("z2", 0.25, 0), ("p1", 0.10, 1),
 ]
-GAIN_PLAN = GAIN_MISMATCH_PLAN + [
-    ("m1", -0.60, -1), ("m2", -0.10, -1),
-    ("p1", 0.10, 1), ("p2", 0.60, 1),
-]
+GAIN_REGIONS = {"m": ("m1", "m2"), "z": ("z1", "z2"), "p": ("p1", "p2")}
+
+# a mismatch sample records only the first six, whose regions end at the transitions
+# (D = -1: -0.6 to -0.15 V, D = 0: -0.15 to +0.15 V, D = +1: +0.15 to +0.6 V)
+GAIN_MISMATCH_PLAN = GAIN_PLAN[:6]
+GAIN_MISMATCH_REGIONS = {"m": ("m1", "tm1"), "z": ("tm0", "tp0"), "p": ("tp1", "p2")}
 
 # the conversions that the cal bench runs after calibration, with the chosen code
 CAL_PLAN = [
@@ -339,8 +343,9 @@ def main(argv=None):
                 raise MeasureError("gain takes one file")
             w = load(a.files[0], base)
             c = read_conversions(w, a.vdd, a.t_from)
-            plan = GAIN_PLAN if a.plan == "full" else GAIN_MISMATCH_PLAN
-            g = gain_figures(c, plan)
+            plan, regions = ((GAIN_PLAN, GAIN_REGIONS) if a.plan == "full"
+                             else (GAIN_MISMATCH_PLAN, GAIN_MISMATCH_REGIONS))
+            g = gain_figures(c, plan, regions)
             for k, (label, _, _) in enumerate(plan):
                 print(f"# {label}: vin {c['vin'][k]*1e3:+9.3f} mV  D {c['d'][k]:+d}  "
                       f"R {c['res'][k]*1e3:+9.3f} mV")

@@ -129,54 +129,61 @@ class Function(unittest.TestCase):
         self.assertAlmostEqual(f["residue_err_mv"], 1200.0, delta=1.0)
 
 
-def gain_convs(gm, gz, gp, kp, km, vref=0.6, plan=M.GAIN_PLAN):
-    """Residues of a gain plan for region slopes gm, gz, gp and reference terms kp (at +Vt),
-    km (at -Vt), as K Vref."""
+def gain_convs(gm, gz, gp, kp, km, vref=0.6, plan=M.GAIN_PLAN, cubic=0.0):
+    """Residues of a gain plan: one line for each D, of slope gm, gz or gp (R = gz v + cubic v^3
+    for D = 0), with the steps kp Vref at +Vref/4 and km Vref at -Vref/4."""
+    vt = vref / 4
+
+    def zero(v):
+        return gz * v + cubic * v ** 3
+
     out = []
     for label, v, d in plan:
-        if label in ("m1", "m2"):
-            r = gm * v + km * vref
-        elif label in ("p1", "p2"):
-            r = gp * v - kp * vref
-        elif label in ("z1", "z2", "tp0", "tm0"):
-            r = gz * v
-        elif label == "tp1":
-            r = gz * v - kp * vref
-        else:  # tm1
-            r = gz * v + km * vref
+        if d == 0:
+            r = zero(v)
+        elif d == 1:
+            r = zero(vt) - kp * vref + gp * (v - vt)
+        else:
+            r = zero(-vt) + km * vref + gm * (v + vt)
         out.append((v, d, r))
     return out
 
 
+PLANS = ((M.GAIN_PLAN, M.GAIN_REGIONS), (M.GAIN_MISMATCH_PLAN, M.GAIN_MISMATCH_REGIONS))
+
+
 class Gain(unittest.TestCase):
-    def fig(self, plan=M.GAIN_PLAN, **kw):
+    def fig(self, plan=M.GAIN_PLAN, regions=M.GAIN_REGIONS, **kw):
         w = build(gain_convs(plan=plan, **kw))
         c = M.read_conversions(w, VDD, 1.05e-6)
-        return M.gain_figures(c, plan)
+        return M.gain_figures(c, plan, regions)
 
     def test_known_gain(self):
-        g = self.fig(gm=2.002, gz=2.002, gp=2.002, kp=1.001, km=1.001)
-        self.assertAlmostEqual(g["gain_err_pct"], 0.1, delta=1e-4)
-        self.assertAlmostEqual(g["gain_dev_pct"], 0.1, delta=1e-4)
-        self.assertAlmostEqual(g["refterm_pretrim_pct"], 0.0, delta=1e-4)
-        self.assertAlmostEqual(g["vref_mv"], 600.0, delta=1e-6)
+        for plan, regions in PLANS:
+            g = self.fig(plan, regions, gm=2.002, gz=2.002, gp=2.002, kp=1.001, km=1.001)
+            self.assertAlmostEqual(g["gain_err_pct"], 0.1, delta=1e-4)
+            self.assertAlmostEqual(g["gain_dev_pct"], 0.1, delta=1e-4)
+            self.assertAlmostEqual(g["refterm_pretrim_pct"], 0.0, delta=1e-4)
+            self.assertAlmostEqual(g["vref_mv"], 600.0, delta=1e-6)
 
     def test_worst_region_both_orders(self):
-        g = self.fig(gm=1.996, gz=2.0, gp=2.002, kp=1.0, km=1.0)
-        self.assertAlmostEqual(g["gain_err_pct"], 0.2, delta=1e-4)
-        self.assertAlmostEqual(g["gain_dev_pct"], -0.2, delta=1e-4)
-        g = self.fig(gm=2.002, gz=2.0, gp=1.996, kp=1.0, km=1.0)
-        self.assertAlmostEqual(g["gain_err_pct"], 0.2, delta=1e-4)
-        self.assertAlmostEqual(g["gain_dev_pct"], -0.2, delta=1e-4)
+        for plan, regions in PLANS:
+            g = self.fig(plan, regions, gm=1.996, gz=2.0, gp=2.002, kp=1.0, km=1.0)
+            self.assertAlmostEqual(g["gain_err_pct"], 0.2, delta=1e-4)
+            self.assertAlmostEqual(g["gain_dev_pct"], -0.2, delta=1e-4)
+            g = self.fig(plan, regions, gm=2.002, gz=2.0, gp=1.996, kp=1.0, km=1.0)
+            self.assertAlmostEqual(g["gain_err_pct"], 0.2, delta=1e-4)
+            self.assertAlmostEqual(g["gain_dev_pct"], -0.2, delta=1e-4)
 
     def test_refterm_signed_worst_both_orders(self):
         # K/(G/2) - 1 is +0.3 % at +Vt and -0.2 % at -Vt, then the other way round
-        g = self.fig(gm=2.0, gz=2.0, gp=2.0, kp=1.003, km=0.998)
-        self.assertAlmostEqual(g["refterm_pretrim_pct"], 0.3, delta=1e-4)
-        g = self.fig(gm=2.0, gz=2.0, gp=2.0, kp=0.998, km=1.003)
-        self.assertAlmostEqual(g["refterm_pretrim_pct"], 0.3, delta=1e-4)
-        g = self.fig(gm=2.0, gz=2.0, gp=2.0, kp=0.997, km=1.002)
-        self.assertAlmostEqual(g["refterm_pretrim_pct"], -0.3, delta=1e-4)
+        for plan, regions in PLANS:
+            g = self.fig(plan, regions, gm=2.0, gz=2.0, gp=2.0, kp=1.003, km=0.998)
+            self.assertAlmostEqual(g["refterm_pretrim_pct"], 0.3, delta=1e-4)
+            g = self.fig(plan, regions, gm=2.0, gz=2.0, gp=2.0, kp=0.998, km=1.003)
+            self.assertAlmostEqual(g["refterm_pretrim_pct"], 0.3, delta=1e-4)
+            g = self.fig(plan, regions, gm=2.0, gz=2.0, gp=2.0, kp=0.997, km=1.002)
+            self.assertAlmostEqual(g["refterm_pretrim_pct"], -0.3, delta=1e-4)
 
     def test_refterm_against_half_gain(self):
         # K equal to G/2 is no error even when G is off by 0.5 %
@@ -188,45 +195,45 @@ class Gain(unittest.TestCase):
         self.assertEqual(len(M.GAIN_MISMATCH_PLAN), 6)
         self.assertEqual(M.GAIN_PLAN[:6], M.GAIN_MISMATCH_PLAN)
 
-    def test_mismatch_plan_takes_the_zero_region(self):
-        # the D = -1 and D = +1 regions are 0.4 % off, which a six-conversion record does not hold
-        for gz, dev in ((2.003, 0.15), (1.997, -0.15)):
-            g = self.fig(plan=M.GAIN_MISMATCH_PLAN, gm=1.992, gz=gz, gp=2.008, kp=gz / 2, km=gz / 2)
-            self.assertAlmostEqual(g["gain_dev_pct"], dev, delta=1e-4)
-            self.assertAlmostEqual(g["gain_err_pct"], abs(dev), delta=1e-4)
-            self.assertAlmostEqual(g["refterm_pretrim_pct"], 0.0, delta=1e-4)
-            self.assertEqual(sorted(g["slopes"]), ["z"])
+    def test_region_ends_of_each_plan(self):
+        # a cubic D = 0 line: the end-point slope is gz + cubic x^2 over -x..+x, so +0.2 % over
+        # +-0.25 V (whole plan) and +0.072 % over +-0.15 V (mismatch plan)
+        g = self.fig(gm=2.0, gz=2.0, gp=2.0, kp=1.0, km=1.0, cubic=0.064)
+        self.assertAlmostEqual(g["gain_dev_pct"], 0.2, delta=1e-4)
+        g = self.fig(M.GAIN_MISMATCH_PLAN, M.GAIN_MISMATCH_REGIONS,
+                     gm=2.0, gz=2.0, gp=2.0, kp=1.0, km=1.0, cubic=0.064)
+        self.assertAlmostEqual(g["gain_dev_pct"], 0.072, delta=1e-4)
 
     def test_mismatch_plan_on_a_whole_record(self):
-        w = build(gain_convs(1.992, 2.003, 2.008, 1.0045, 0.999))
+        w = build(gain_convs(1.9984, 2.0, 2.0, 1.003, 1.0))
         c = M.read_conversions(w, VDD, 1.05e-6)
-        g = M.gain_figures(c, M.GAIN_MISMATCH_PLAN)
-        self.assertAlmostEqual(g["gain_dev_pct"], 0.15, delta=1e-4)
-        self.assertAlmostEqual(g["refterm_pretrim_pct"], 0.3, delta=1e-3)
+        g = M.gain_figures(c, M.GAIN_MISMATCH_PLAN, M.GAIN_MISMATCH_REGIONS)
+        self.assertAlmostEqual(g["gain_dev_pct"], -0.08, delta=1e-4)
+        self.assertAlmostEqual(g["refterm_pretrim_pct"], 0.3, delta=1e-4)
 
     def test_whole_plan_on_a_mismatch_record_fails(self):
         w = build(gain_convs(2.0, 2.0, 2.0, 1.0, 1.0, plan=M.GAIN_MISMATCH_PLAN))
         c = M.read_conversions(w, VDD, 1.05e-6)
         with self.assertRaises(M.MeasureError):
-            M.gain_figures(c, M.GAIN_PLAN)
+            M.gain_figures(c, M.GAIN_PLAN, M.GAIN_REGIONS)
 
-    def test_plan_without_zero_region_fails(self):
-        plan = [p for p in M.GAIN_PLAN if p[0] not in ("z1", "z2")]
-        w = build(gain_convs(2.0, 2.0, 2.0, 1.0, 1.0, plan=plan))
+    def test_regions_that_the_plan_lacks_fail(self):
+        w = build(gain_convs(2.0, 2.0, 2.0, 1.0, 1.0, plan=M.GAIN_MISMATCH_PLAN))
         c = M.read_conversions(w, VDD, 1.05e-6)
-        with self.assertRaises(M.MeasureError):
-            M.gain_figures(c, plan)
+        for regions in (M.GAIN_REGIONS, {"m": ("m1", "tm1"), "p": ("tp1", "p2")}):
+            with self.assertRaises(M.MeasureError):
+                M.gain_figures(c, M.GAIN_MISMATCH_PLAN, regions)
 
     def test_wrong_forced_decision_fails(self):
-        # D = 0 read as +1 on z1, and D = +1 read as 0 on tp1
-        for k, wrong in ((0, 1), (3, 0)):
+        # D = -1 read as 0 on m1, and D = 0 read as +1 on tm0
+        for k, wrong in ((0, 0), (2, 1)):
             convs = gain_convs(2.0, 2.0, 2.0, 1.0, 1.0)
             v, d, r = convs[k]
             self.assertNotEqual(d, wrong)
             convs[k] = (v, wrong, r)
             c = M.read_conversions(build(convs), VDD, 1.05e-6)
             with self.assertRaises(M.MeasureError):
-                M.gain_figures(c, M.GAIN_PLAN)
+                M.gain_figures(c, M.GAIN_PLAN, M.GAIN_REGIONS)
 
 
 class Settle(unittest.TestCase):
@@ -263,7 +270,7 @@ class Cli(unittest.TestCase):
         self.assertAlmostEqual(f["residue_err_mv"], 1.0, delta=0.02)
 
     def test_cli_gain_plans(self):
-        write(build(gain_convs(1.992, 2.003, 2.008, 1.0015, 1.0015, plan=M.GAIN_MISMATCH_PLAN)), self.path)
+        write(build(gain_convs(2.0, 2.003, 2.0, 1.0015, 1.0015, plan=M.GAIN_MISMATCH_PLAN)), self.path)
         r = run_cli("gain", self.path, "--vdd", "1.8", "--from", "1.05e-6", "--plan", "mismatch")
         self.assertEqual(r.returncode, 0, r.stderr)
         f = figures(r.stdout)
