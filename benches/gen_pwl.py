@@ -21,7 +21,7 @@ EDGE = 1e-9
 FUNCTION_VINS = [-0.6, -0.5, -0.4, -0.3, -0.2, -0.17, -0.13, -0.05,
                  0.05, 0.13, 0.17, 0.2, 0.3, 0.4, 0.5, 0.6]
 SETTLE_VINS = [0.6, -0.6, 0.6, -0.6]
-STAGE_T0 = 0.2e-6  # first measured conversion of the function, gain and settle benches, after one idle cycle
+STAGE_T0 = 0.2e-6  # first measured conversion of the stage benches, after one idle cycle
 CAL_T0 = 8.4e-6  # first measurement conversion of the cal bench, after done (about 8.1 us)
 CAL_RAMP = 0.95e-6  # the cal bench's supply ramp (tramp_cal), off the clock's edges
 
