@@ -25,31 +25,32 @@ each block's list. Figures name the bench and corner that made them (schematic, 
   devices (see the trim's notes).
 - **The stage benches' operating point fell back to a transient.** The sign-off run noted for the
   function, gain and settle benches that the operating point converged only by ngspice's transient
-  fallback (at tt gmin and source stepping both failed; at ff_hot gmin stepping still converged).
+  fallback (at tt gmin and source stepping both failed, at ff_hot gmin stepping still converged).
   Cause: the bench clock started low, so the operating point was solved in phi2, where XM, XP and
   plate a of every sampling capacitor have no DC path. Fix: the bench clock starts high (benchsrc in
   benches/fixture.spice), so the operating point is solved in phi1 with the sampling network, the
   outputs and the next stage reset to VCM, the comparators in reset and the CMFB preset (PRE) high.
-  Dynamic gmin stepping now converges at every corner and in the mismatch samples, and the run log
-  holds no "Transient op" line. PRE is released 50 ns later, still in phi1.
+  Gmin stepping now converges at every corner and in the mismatch samples (at ss_cold after the
+  dynamic stepping fails, by true gmin stepping), and no run log holds a "Transient op" line. PRE is
+  released 50 ns later, still in phi1.
 - **CI took 84 to 91 minutes on 8 cores.** Besides the calibration, the gain bench's 35 runs cost
-  210 to 266 s each. Causes: every stage bench spent its first microsecond idle (the bias and CMFB
-  settling from the transient fallback), a mismatch sample recorded all ten gain conversions although
-  its rows read only G and K, and the maximum step was 0.2 ns (0.1 ns in the settle bench). Fix: one
-  idle cycle from the settled operating point, six conversions in a mismatch sample (-0.6 V, both
-  transitions, +0.6 V), KLU and a 1 ns maximum step. Each change moved no figure by 10 % of its
-  limit (README, CI time). With one idle cycle the CMFB has had fewer cycles to settle
-  from its preset at the first conversion, so out_cm_mv (no row) grew from 3.8 to 5.1 mV at tt and
-  from 16.1 (sign-off run) to 18.1 mV at ss_cold (function), inside the CMFB's 20 mV budget. The
-  residues moved by less than 4 uV.
+  210 to 266 s each. Causes: every stage bench spent its first microsecond idle for the bias and the
+  CMFB to settle, a mismatch sample recorded all ten gain conversions although its rows read only G
+  and K, and the maximum step was 0.2 ns (0.1 ns in the settle bench). Fix: one idle cycle from the
+  settled operating point, six conversions in a mismatch sample (-0.6 V, both transitions, +0.6 V),
+  KLU and a 1 ns maximum step. Each change moved no figure by 10 % of its limit (README, CI time).
+  With one idle cycle the CMFB has settled from its preset for fewer cycles at the first conversion,
+  so out_cm_mv (no row) grew from 3.8 to 5.1 mV at tt and from 16.1 (sign-off run) to 18.1 mV at
+  ss_cold (function), inside the CMFB's 20 mV budget. The residues moved by less than 4 uV.
 - **A six-conversion mismatch record that held only the D = 0 region read half the gain sigma.** The
   first short record took the calibration's six conversions (the D = 0 ends at +-0.25 V and both
-  transitions), so G was the D = 0 slope alone: gain_sigma read 0.0071 % against 0.0175 % in the
+  transitions), so G was the D = 0 slope alone. gain_sigma then read 0.0071 % against 0.0175 % in the
   sign-off run (gain, tt, 30 seeds), because the D = -1 and D = +1 slopes vary more with mismatch and
-  set the worst region. Reading a different figure would have eased the row. Fix: the six
-  conversions are -0.6 V (D = -1), both transitions and +0.6 V (D = +1), so each region keeps its own
-  end-point slope, ending at the transitions. Over the same 30 seeds the sigma is 0.0190 %, against
-  0.0180 % for the ten conversions of the same deck.
+  set the worst region (sigma 0.021 % and 0.020 % against 0.007 % for D = 0, ten conversions, same
+  seeds). Reading a different figure would have eased the row. Fix: the six conversions are -0.6 V
+  (D = -1), both transitions and +0.6 V (D = +1), so each region keeps its own end-point slope,
+  ending at the transitions. Over the same 30 seeds the sigma is 0.0190 %, against 0.0180 % for the
+  ten conversions of the same deck.
 
 ## Amplifier core (ota, cmfb, bias)
 
