@@ -20,7 +20,7 @@ figure is printed from an input that could not be read.
 Usage: measure.py KIND FILE [FILE ...] [--vdd V] [--from T] [options]
   function  staircase with own decisions: residue_err_mv, out_cm_mv, power_mw, conversions
   gain      forced decisions at the points of the gain bench: gain_err_pct, gain_dev_pct,
-            refterm_pretrim_pct, vref_mv
+            refterm_pretrim_pct, vref_mv (--plan mismatch: the six conversions of a mismatch sample)
   settle    full-scale steps: settle_err_pct
   cal       after calibration, one file per calibration run: refterm_err_pct, cal_cycles, cal_code
 """
@@ -193,15 +193,20 @@ def slope(c, by, a, b):
     return (c["res"][kb] - c["res"][ka]) / (c["vin"][kb] - c["vin"][ka])
 
 
-def gain_figures(c, plan):
-    """plan: list of (label, vin_nominal, d_forced) per conversion, in order.
+def gain_figures(c, plan, regions):
+    """plan: list of (label, vin_nominal, d_forced) per conversion, in order; regions: the two
+    labels that end each region, {'m': D = -1, 'z': D = 0, 'p': D = +1}.
 
-    Labels: 'm1'/'m2' ends of the D = -1 region, 'z1'/'z2' of D = 0, 'p1'/'p2' of D = +1,
-    'tp0'/'tp1' at +Vref/4 with D = 0 / +1, 'tm0'/'tm1' at -Vref/4 with D = 0 / -1.
+    Labels 'tp0'/'tp1' are at +Vref/4 with D = 0 / +1, 'tm0'/'tm1' at -Vref/4 with D = 0 / -1.
     G is the worst region's end-point slope; the reference term is taken against the D = 0 slope.
     """
     by = check_plan(c, plan)
-    g = {"m": slope(c, by, "m1", "m2"), "z": slope(c, by, "z1", "z2"), "p": slope(c, by, "p1", "p2")}
+    if sorted(regions) != ["m", "p", "z"]:
+        raise MeasureError(f"regions {sorted(regions)}, not m, z and p")
+    for ends in regions.values():
+        if not set(ends) <= set(by):
+            raise MeasureError(f"the plan lacks {ends[0]} or {ends[1]}")
+    g = {r: slope(c, by, *regions[r]) for r in ("m", "z", "p")}
     dev = {r: (g[r] / 2.0 - 1.0) * 100.0 for r in g}
     worst = max(dev, key=lambda r: abs(dev[r]))
     rt = refterm(c, by, g["z"])
@@ -211,7 +216,7 @@ def gain_figures(c, plan):
         "refterm_pretrim_pct": rt["signed_worst"],
         "refterm_abs_pct": rt["abs_worst"],
         "vref_mv": rt["vref"] * 1e3,
-        "g_m": g["m"], "g_z": g["z"], "g_p": g["p"],
+        "slopes": g,
     }
 
 
@@ -286,14 +291,19 @@ def cal_run(w, vdd, t_from, plan, period):
             "err_abs": rt["abs_worst"], "err_signed": rt["signed_worst"], "vref": rt["vref"]}
 
 
-# the conversions of the gain measurement, in the order the gain and cal benches run them
+# the conversions of the gain bench, in the order it runs them, and the ends of its regions
+# (D = -1: -0.6 to -0.1 V, D = 0: -0.25 to +0.25 V, D = +1: +0.1 to +0.6 V)
 GAIN_PLAN = [
-    ("m1", -0.60, -1), ("m2", -0.10, -1),
-    ("z1", -0.25, 0), ("z2", 0.25, 0),
-    ("p1", 0.10, 1), ("p2", 0.60, 1),
-    ("tp0", 0.15, 0), ("tp1", 0.15, 1),
-    ("tm0", -0.15, 0), ("tm1", -0.15, -1),
+    ("m1", -0.60, -1), ("tm1", -0.15, -1), ("tm0", -0.15, 0),
+    ("tp0", 0.15, 0), ("tp1", 0.15, 1), ("p2", 0.60, 1),
+    ("m2", -0.10, -1), ("z1", -0.25, 0), ("z2", 0.25, 0), ("p1", 0.10, 1),
 ]
+GAIN_REGIONS = {"m": ("m1", "m2"), "z": ("z1", "z2"), "p": ("p1", "p2")}
+
+# a mismatch sample records only the first six, whose regions end at the transitions
+# (D = -1: -0.6 to -0.15 V, D = 0: -0.15 to +0.15 V, D = +1: +0.15 to +0.6 V)
+GAIN_MISMATCH_PLAN = GAIN_PLAN[:6]
+GAIN_MISMATCH_REGIONS = {"m": ("m1", "tm1"), "z": ("tm0", "tp0"), "p": ("tp1", "p2")}
 
 # the conversions that the cal bench runs after calibration, with the chosen code
 CAL_PLAN = [
@@ -313,6 +323,8 @@ def main(argv=None):
                     help="first sampling instant of the measurement (s)")
     ap.add_argument("--period", type=float, default=200e-9)
     ap.add_argument("--settle", type=float, default=40e-9)
+    ap.add_argument("--plan", choices=["full", "mismatch"], default="full",
+                    help="gain: the whole plan, or the six conversions of a mismatch sample")
     a = ap.parse_args(argv)
     try:
         base = ["time", "clk", "xst.p1e", "p2e", "inp", "inn", "refp", "refn", "resp",
@@ -331,7 +343,14 @@ def main(argv=None):
                 raise MeasureError("gain takes one file")
             w = load(a.files[0], base)
             c = read_conversions(w, a.vdd, a.t_from)
-            g = gain_figures(c, GAIN_PLAN)
+            plan, regions = ((GAIN_PLAN, GAIN_REGIONS) if a.plan == "full"
+                             else (GAIN_MISMATCH_PLAN, GAIN_MISMATCH_REGIONS))
+            g = gain_figures(c, plan, regions)
+            for k, (label, _, _) in enumerate(plan):
+                print(f"# {label}: vin {c['vin'][k]*1e3:+9.3f} mV  D {c['d'][k]:+d}  "
+                      f"R {c['res'][k]*1e3:+9.3f} mV")
+            for region, value in g["slopes"].items():
+                print(f"# slope {region}: {value:.6f}")
             out = {k: g[k] for k in ("gain_err_pct", "gain_dev_pct", "refterm_pretrim_pct", "vref_mv")}
         elif a.kind == "settle":
             if len(a.files) != 1:
