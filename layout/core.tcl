@@ -1085,11 +1085,34 @@ foreach n [dict keys $inside] {
 lassign [build side [list [list side $side(m)]] [dict create row $side_row(m) export $export]] \
     side_w side_pins side_top - - - side_side
 
+# The OTA's regions: each gain booster beside the cascode it drives and the node it senses, the
+# M side left and the P side right of the input pair, tail and bias, so that the boosters' nets
+# stay a few microns long.
+set ota_groups {
+    {xota/xm3 xota/xbps1 xota/xbps2 xota/xbpa1 xota/xbpb1 xota/xbpt1 xota/xbpc1 xota/xbpc2 xota/xbpm1 xota/xbpm2 xota/xm5}
+    {xota/xm9 xota/xbns1 xota/xbns2 xota/xbna1 xota/xbnb1 xota/xbnt1 xota/xbnc1 xota/xbnc2 xota/xbnm1 xota/xbnm2 xota/xm7}
+    {}
+    {xota/xm8 xota/xbnm4 xota/xbnm3 xota/xbnc4 xota/xbnc3 xota/xbnt2 xota/xbnb2 xota/xbna2 xota/xbns4 xota/xbns3 xota/xm10}
+    {xota/xm6 xota/xbpm4 xota/xbpm3 xota/xbpc4 xota/xbpc3 xota/xbpt2 xota/xbpb2 xota/xbpa2 xota/xbps4 xota/xbps3 xota/xm4}
+}
 set ota_units [lmap u $units {if {[lindex $u 2] eq "xota"} {set u} else continue}]
+set ota_regions {}
+set grouped [concat {*}$ota_groups]
+set k 0
+foreach g $ota_groups {
+    if {[llength $g]} {
+        set list {}
+        foreach name $g { foreach u $ota_units { if {[lindex $u 0] eq $name} { lappend list $u } } }
+    } else {
+        set list [lmap u $ota_units {if {[join [lrange [split [lindex $u 0] .] 0 0] .] ni $grouped} {set u} else continue}]
+    }
+    lappend ota_regions [list ota$k $list]
+    incr k
+}
 set export {}
 foreach n {vdd vss resp resn vcmfb vbcm ib} { lappend export [list $n top] }
 lappend export {xm left} {xp right}
-lassign [build ota [list [list xota $ota_units]] [dict create export $export guard {xm xp resp resn vcmfb vbcm} shield 1]] \
+lassign [build ota $ota_regions [dict create export $export guard {xm xp resp resn vcmfb vbcm}]] \
     ota_w ota_pins ota_top - - - ota_side
 
 set main_regions {}
