@@ -274,45 +274,6 @@ proc ordered {list} {
     return $out
 }
 
-# Connectivity order for a region: starting from its first device (or group), each next device
-# is the one sharing the most nets with the last few placed, so that nets stay short. Supplies
-# and nets that reach many devices (bias lines) do not count.
-proc cluster {list} {
-    global supplies
-    set count [dict create]
-    foreach u $list { foreach n [lsort -unique [lindex $u 4]] { dict incr count $n } }
-    set blocks {}; set seen [dict create]
-    foreach u [ordered $list] {
-        set base [join [lrange [split [lindex $u 0] .] 0 end-1] .]
-        if {[string first . [lindex $u 0]] > 0} {
-            if {[dict exists $seen $base]} { lset blocks [dict get $seen $base] end+1 $u; continue }
-            foreach g $::interleave { if {$base in $g} { foreach m $g { dict set seen $m [llength $blocks] } } }
-        }
-        lappend blocks [list $u]
-    }
-    set nets_of {}
-    foreach b $blocks {
-        set ns [dict create]
-        foreach u $b { foreach n [lindex $u 4] { if {$n ni $supplies && [dict get $count $n] <= 8} { dict set ns $n 1 } } }
-        lappend nets_of $ns
-    }
-    set order [list 0]; set left [lrange [lsearch -all $blocks *] 1 end]
-    while {[llength $left]} {
-        set recent [lrange $order end-2 end]
-        set best [lindex $left 0]; set bs -1
-        foreach i $left {
-            set sc 0
-            foreach r $recent { foreach n [dict keys [lindex $nets_of $i]] { if {[dict exists [lindex $nets_of $r] $n]} { incr sc } } }
-            if {$sc > $bs} { set bs $sc; set best $i }
-        }
-        lappend order $best
-        set left [lsearch -all -inline -not -exact $left $best]
-    }
-    set out {}
-    foreach i $order { foreach u [lindex $blocks $i] { lappend out $u } }
-    return $out
-}
-
 # ---- SAMPLING NETWORK SIDES
 # The plate-a part of each side (the capacitors' top-plate switches, their bootstraps and the
 # OTA-input reset) is one cell, drawn once and placed twice, the second time mirrored, so that
@@ -654,9 +615,6 @@ proc build {cellname regions opts} {
     set opt_export [expr {[dict exists $opts export] ? [dict get $opts export] : {}}]
     set opt_below [expr {[dict exists $opts below] ? [dict get $opts below] : {}}]
     set opt_guard [expr {[dict exists $opts guard] ? [dict get $opts guard] : {}}]
-    set opt_shield [expr {[dict exists $opts shield] ? [dict get $opts shield] : 0}]
-    set pitch [expr {[dict exists $opts pitch] ? [dict get $opts pitch] : $track_pitch}]
-    set opt_cluster [expr {[dict exists $opts cluster] ? [dict get $opts cluster] : 0}]
     set sidepins {}; set rights {}
 
     # nets per channel; nets in both get a feed-through column in the region that uses them most
@@ -804,7 +762,7 @@ proc build {cellname regions opts} {
 
         # device rows
         set xn $xr; set xp $xr
-        set seq [expr {$opt_cluster ? [cluster [lmap u $runits {if {[lindex $u 1] ne "c"} {set u} else continue}]] : [ordered $runits]}]
+        set seq [ordered $runits]
         foreach u [lmap u $seq {if {[lindex $u 1] in {n r}} {set u} else continue}] {
             set w [expr {[lindex $u 1] eq "r" ? [res_width $u] : [slot_width [dict get [mos_geom $cell([lindex $u 0]) n] bbox]]}]
             set xn [free_x $xn $w $reserved_n]
@@ -863,17 +821,6 @@ proc build {cellname regions opts} {
             set row_of($net) $placed
         }
         set shields($ch) {}
-        if {$opt_shield} {
-            # a supply shield after every signal row, so that no two signal nets run side by side
-            set packed $rows; set rows {}; set renum [dict create]
-            for {set i 0} {$i < [llength $packed]} {incr i} {
-                dict set renum $i [llength $rows]
-                lappend rows [lindex $packed $i]
-                lappend rows [list 0 0]
-                lappend shields($ch) [list "" [expr {[llength $rows] - 1}]]
-            }
-            foreach net [array names row_of] { set row_of($net) [dict get $renum $row_of($net)] }
-        }
         foreach net $supplies {
             if {![dict exists $span $net]} continue
             lappend rows [list 0 1]
@@ -893,7 +840,7 @@ proc build {cellname regions opts} {
             set h [expr {[lindex $row 1] ? $power_width : 0.28}]
             set yc($i) [snapv [expr {$y + $sign * $h / 2.0}]]
             set hw($i) [expr {$h / 2.0}]
-            set y [expr {$y + $sign * ($h + $pitch - 0.28)}]
+            set y [expr {$y + $sign * ($h + $track_pitch - 0.28)}]
             incr i
         }
         foreach net $nets {
@@ -1122,7 +1069,7 @@ foreach rname {xcmfb xsamp} {
 set blocks [list [list side $side_w $side_pins $side_top $side_side 0] \
                  [list ota $ota_w $ota_pins $ota_top $ota_side 0] \
                  [list side $side_w $side_pins $side_top $side_side 1]]
-lassign [build core $main_regions [dict create below [list xsamp $blocks] shield 1 \
+lassign [build core $main_regions [dict create below [list xsamp $blocks] \
     guard {resp resn vcmfb vbcm xcmfb/a1 xcmfb/a2 xcmfb/b1 xcmfb/b2}]] \
     core_w core_pins core_top ytracks span_n span_p - bridge_at ybridge
 

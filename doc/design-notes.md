@@ -242,12 +242,20 @@ track a net in each channel and metal3 risers. Figures below are from the C-only
 - **The extracted stage lost 1.1 % of gain at tt**, with the residue still moving by 1.5 mV late
   in phi2. Cause: neighbouring tracks coupled the OTA's booster outputs to each other and to the
   folding nodes (gpm to gpp 29 fF, gpm to fp 26 fF) and the CMFB's sense node to one output only
-  (VCMFB to RESN 44 fF, to RESP 4 fF). Fix: a supply shield row after every signal row in the OTA and
-  the CMFB channels. Gain error on the extraction 0.033 % at tt.
-- **Open: settling on the extraction.** With the shields the residue misses 0.05 % at 40 ns (0.47 %
-  at tt, 11.6 % at ss_hot): the shields load each booster output with about 90 fF and each output
-  with about 250 fF, so the boosters' doublet settles slowly. A wider track pitch (1.3 um) without
-  shields still left 11 to 17 fF between booster nodes, and a connectivity order of the OTA's rows
-  without shields 15 to 35 fF. The OTA needs a compact layout of its own, each booster beside its
-  cascode, before the stage benches can run on the extraction; until then they run on the
-  schematic and the extracted rows stay in signoff/pending.
+  (VCMFB to RESN 44 fF, to RESP 4 fF). A supply shield after every channel row cured the coupling
+  (gain error 0.033 % at tt) but loaded each booster output with about 90 fF, and the residue then
+  missed 0.05 % at 40 ns by far (0.47 % at tt, 11.6 % at ss_hot). Fix: the OTA's rows in regions,
+  each gain booster beside the cascode it drives and the node it senses, M side left and P side
+  right of the input pair. The booster outputs now carry 15 to 25 fF and couple to each other by
+  less than 1 fF, without shields.
+- **Shields in the main rows slowed the plate-a switches.** With the shields kept there, the gate
+  nets of the shared bootstraps carried 140 to 225 fF (124 fF of it to the shields), the boost fell
+  and the residue missed by 23.5 % at ss_hot. Without them the gate nets carry 110 to 150 fF. The
+  extraction now gives gain_err_pct 0.060 (tt), 0.049 (ss_hot), 0.050 (ff_hot) and settle_err_pct
+  0.019 (tt), 0.099 (ss_hot) (gain and settle benches on a scratch copy with the core's layout key).
+- **Open: settling at ss_hot on the extraction, 0.099 % against 0.05 %.** The residue settles with
+  about 5.7 ns at ss_hot, where the budget allows 3.6 ns: each output carries about 200 fF of
+  wiring and the bootstrap gate nets 110 to 150 fF, because the shared bootstraps sit in the main
+  rows, far from both of their switches. The next layout puts each bootstrap between the two
+  plate-a cells and shortens the output routes. Until then the stage benches run on the schematic,
+  and settling and gain error on the extraction stay in signoff/pending.
