@@ -1,10 +1,7 @@
-// calctl_cosim: calctl behind one input and one output vector, for ngspice d_cosim (Verilator as the
-// simulator, whose generator reorders separate ports: the cal bench sees two vectors only).
-//   din  = {cmp, rst_n, clk}
-//   dout = {sat, done, cmfb_pre, cmp_sel, pre_az, pre_en, in_ref, in_short, fup, fen, half, trim[4:0]}
+// calctl behind one input and one output vector, since vlnggen reorders separate ports.
 module calctl_cosim (
-    input  logic [2:0]  din,
-    output logic [15:0] dout
+    input  logic [2:0]  din,   // {cmp, rst_n, clk}
+    output logic [15:0] dout   // {sat, done, cmfb_pre, cmp_sel, pre_az, pre_en, in_ref, in_short, fup, fen, half, trim[4:0]}
 );
     logic [4:0] trim;
     logic half, fen, fup, in_short, in_ref, pre_en, pre_az, cmp_sel, cmfb_pre, done, sat;
