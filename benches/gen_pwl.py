@@ -21,8 +21,8 @@ EDGE = 1e-9
 FUNCTION_VINS = [-0.6, -0.5, -0.4, -0.3, -0.2, -0.17, -0.13, -0.05,
                  0.05, 0.13, 0.17, 0.2, 0.3, 0.4, 0.5, 0.6]
 SETTLE_VINS = [0.6, -0.6, 0.6, -0.6]
-CAL_T0 = 8.4e-6  # first measurement conversion of the cal bench, after done (about 8.1 us)
-CAL_RAMP = 0.95e-6  # the cal bench's supply ramp (tramp_cal), off the clock's edges
+CAL_T0 = 8.0e-6  # first measurement conversion of the cal bench, after done (about 7.9 us)
+CAL_RAMP = 0.15e-6  # the cal bench's supply ramp, off the clock's edges
 
 
 def us(t):

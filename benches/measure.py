@@ -281,7 +281,7 @@ def cal_run(w, vdd, t_from, plan, period):
     sat = at(t, w["sat"], tcode)[0] > vdd / 2.0
     c = read_conversions(w, vdd, max(t_from, tdone[0]))
     by = check_plan(c, plan)
-    rt = refterm(c, by, slope(c, by, "z1", "z2"))
+    rt = refterm(c, by, slope(c, by, "tm0", "tp0"))
     return {"cycles": (tdone[0] - trst[0]) / period, "code": code, "sat": int(sat),
             "err_abs": rt["abs_worst"], "err_signed": rt["signed_worst"], "vref": rt["vref"]}
 
@@ -295,9 +295,9 @@ GAIN_PLAN = [
     ("tm0", -0.15, 0), ("tm1", -0.15, -1),
 ]
 
-# the conversions that the cal bench runs after calibration, with the chosen code
+# the conversions that the cal bench runs after calibration, with the chosen code; G is the
+# slope between the two D = 0 conversions that the transitions use anyway
 CAL_PLAN = [
-    ("z1", -0.25, 0), ("z2", 0.25, 0),
     ("tp0", 0.15, 0), ("tp1", 0.15, 1),
     ("tm0", -0.15, 0), ("tm1", -0.15, -1),
 ]
@@ -343,7 +343,7 @@ def main(argv=None):
             for path in a.files:
                 w = load(path, base + ["rst_n", "done", "sat", "t0", "t1", "t2", "t3", "t4"])
                 r = cal_run(w, a.vdd, a.t_from, CAL_PLAN, a.period)
-                print(f"# {path.split('/')[-1]}: code {r['code']} sat {r['sat']} cycles "
+                print(f"# {'/'.join(path.split('/')[-2:])}: code {r['code']} sat {r['sat']} cycles "
                       f"{r['cycles']:.2f} error {r['err_signed']:+.4f} %")
                 runs.append(r)
             worst = max(runs, key=lambda r: r["err_abs"])

@@ -248,23 +248,91 @@ class Cli(unittest.TestCase):
         r = run_cli("function", self.path, "--vdd", "1.8", "--from", "5e-6")
         self.assertNotEqual(r.returncode, 0)
 
+    def cal_file(self, name, kp=1.0, km=1.0, g=2.0, code=22, sat=0, t_rst=0.25e-6, vref=0.6):
+        """A calibration run: reset released at t_rst, done at 7.1 us, then the cal plan with
+        reference terms kp (at +Vt) and km (at -Vt), as K Vref, and the D = 0 slope g."""
+        def extra(t):
+            e = {"rst_n": np.where(t > t_rst, VDD, 0.0), "done": np.where(t > 7.1e-6, VDD, 0.0),
+                 "sat": np.full_like(t, VDD * sat)}
+            for b in range(5):
+                e[f"t{b}"] = np.full_like(t, VDD * ((code >> b) & 1))
+            return e
+        convs = []
+        for label, v, d in M.CAL_PLAN:
+            k = kp if v > 0 else km
+            convs.append((v, d, g * v - d * vref * k))
+        path = os.path.join(self.dir.name, name)
+        write(build(convs, t0=7.2e-6, extra=extra, vref=vref), path)
+        return path
+
+    def cal(self, *paths):
+        return run_cli("cal", *paths, "--vdd", "1.8", "--from", "7.25e-6")
+
     def test_cal_code_and_cycles(self):
         # reset released at 0.25 us, done at 7.1 us: 34.25 cycles; code 0b10110 = 22
-        def extra(t):
-            e = {"rst_n": np.where(t > 0.25e-6, VDD, 0.0), "done": np.where(t > 7.1e-6, VDD, 0.0),
-                 "sat": np.zeros_like(t)}
-            for b, bit in enumerate([0, 1, 1, 0, 1]):
-                e[f"t{b}"] = np.full_like(t, VDD * bit)
-            return e
-        convs = [(v, d, 2.0 * v - d * 0.6 * (1.0015 if v > 0 else 1.0)) for _, v, d in M.CAL_PLAN]
-        w = build(convs, t0=7.2e-6, extra=extra)
-        write(w, self.path)
-        r = run_cli("cal", self.path, "--vdd", "1.8", "--from", "7.25e-6")
+        r = self.cal(self.cal_file("a.dat", kp=1.0015))
         self.assertEqual(r.returncode, 0, r.stderr)
         f = figures(r.stdout)
         self.assertAlmostEqual(f["cal_cycles"], 34.25, delta=0.01)
         self.assertEqual(f["cal_code"], 22)
+        self.assertEqual(f["cal_sat"], 0)
         self.assertAlmostEqual(f["refterm_err_pct"], 0.15, delta=1e-3)
+        self.assertAlmostEqual(f["vref_mv"], 600.0, delta=1e-3)
+
+    def test_cal_against_half_gain(self):
+        # K = G/2 with G 0.4 % low is no error; the same K against G = 2 would read -0.2 %
+        r = self.cal(self.cal_file("a.dat", kp=0.998, km=0.998, g=1.996))
+        f = figures(r.stdout)
+        self.assertAlmostEqual(f["refterm_err_pct"], 0.0, delta=1e-3)
+        r = self.cal(self.cal_file("b.dat", kp=0.998, km=0.998, g=2.0))
+        f = figures(r.stdout)
+        self.assertAlmostEqual(f["refterm_err_pct"], 0.2, delta=1e-3)
+
+    def test_cal_worst_of_two_runs_both_orders(self):
+        # run a: -0.08 % at -Vt, code 9, 34.25 cycles; run b: +0.05 % at +Vt, code 23, sat, 34.75 cycles
+        a = self.cal_file("a.dat", km=0.9992, code=9)
+        b = self.cal_file("b.dat", kp=1.0005, code=23, sat=1, t_rst=0.15e-6)
+        for order in ((a, b), (b, a)):
+            r = self.cal(*order)
+            self.assertEqual(r.returncode, 0, r.stderr)
+            f = figures(r.stdout)
+            self.assertAlmostEqual(f["refterm_err_pct"], 0.08, delta=1e-3)
+            self.assertEqual(f["cal_code"], 9)
+            self.assertEqual(f["cal_sat"], 1)
+            self.assertAlmostEqual(f["cal_cycles"], 34.75, delta=0.01)
+
+    def test_cal_swapped_forcing_fails(self):
+        path = self.cal_file("a.dat")
+        # a D = +1 conversion read as D = -1 must not give a figure
+        text = open(path).read().split("\n")
+        header = text[0].split()
+        idp, idn = header.index("v(dp)"), header.index("v(dn)")
+        rows = [line.split() for line in text[1:] if line.strip()]
+        for row in rows:
+            row[idp], row[idn] = row[idn], row[idp]
+        with open(path, "w") as f:
+            f.write(text[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+        r = self.cal(path)
+        self.assertNotEqual(r.returncode, 0)
+        self.assertNotIn("refterm_err_pct", r.stdout)
+
+    def test_cal_missing_or_garbled_run_fails(self):
+        good = self.cal_file("a.dat")
+        r = self.cal(good, os.path.join(self.dir.name, "absent.dat"))
+        self.assertNotEqual(r.returncode, 0)
+        self.assertNotIn("refterm_err_pct", r.stdout)
+        bad = os.path.join(self.dir.name, "bad.dat")
+        def extra(t):
+            e = {"rst_n": np.where(t > 0.25e-6, VDD, 0.0), "done": np.where(t > 7.1e-6, VDD, 0.0),
+                 "sat": np.zeros_like(t)}
+            for b in range(5):
+                e[f"t{b}"] = np.zeros_like(t)
+            return e
+        convs = [(v, d, 2.0 * v - d * 0.6) for _, v, d in M.CAL_PLAN]
+        write(build(convs, t0=7.2e-6, extra=extra), bad, garble=True)
+        r = self.cal(good, bad)
+        self.assertNotEqual(r.returncode, 0)
+        self.assertIn("unparsed", r.stderr)
 
     def test_cal_never_done(self):
         def extra(t):
@@ -278,7 +346,6 @@ class Cli(unittest.TestCase):
         r = run_cli("cal", self.path, "--vdd", "1.8", "--from", "7.25e-6")
         self.assertNotEqual(r.returncode, 0)
         self.assertIn("never reports done", r.stderr)
-
 
 if __name__ == "__main__":
     unittest.main()
