@@ -14,7 +14,7 @@ module calctl #(
     output logic       in_short,
     output logic       in_ref,
     output logic       pre_en,
-    output logic       pre_az,       // gated by P2E in the preamp
+    output logic       pre_az,       // A's phi1 and phi2; the preamp gates it with P2E
     output logic       cmp_sel,      // upper comparator on the preamp (B's strobe only)
     output logic       cmfb_pre,
     output logic       done,
@@ -97,7 +97,6 @@ module calctl #(
             fen        <= 1'b0;
             fup        <= 1'b0;
             pre_en     <= 1'b0;
-            pre_az     <= 1'b0;
             cmp_sel    <= 1'b0;
             mode_short <= 1'b0;
             mode_ref   <= 1'b0;
@@ -115,7 +114,6 @@ module calctl #(
                         state      <= S_CAL;
                         fen        <= 1'b1;
                         fup        <= 1'b0;
-                        pre_az     <= 1'b1;
                         half       <= 1'b1;
                         conv_b     <= 1'b1;
                         mode_short <= 1'b0;
@@ -127,7 +125,6 @@ module calctl #(
                     if (conv_b) begin
                         fup        <= 1'b1;
                         cmp_sel    <= 1'b1;
-                        pre_az     <= 1'b0;
                         conv_b     <= 1'b0;
                         mode_ref   <= 1'b0;
                         mode_short <= !last_cmp;
@@ -152,14 +149,12 @@ module calctl #(
                             sat        <= (code_next <= 0) || (code_next >= 31);
                             fen        <= 1'b0;
                             fup        <= 1'b0;
-                            pre_az     <= 1'b0;
                             pre_en     <= 1'b0;
                             half       <= 1'b0;
                             mode_short <= 1'b0;
                             mode_ref   <= 1'b0;
                         end else begin
                             fup        <= 1'b0;
-                            pre_az     <= 1'b1;
                             conv_b     <= 1'b1;
                             mode_short <= 1'b0;
                             mode_ref   <= 1'b1;
@@ -172,15 +167,19 @@ module calctl #(
         end
     end
 
-    // RISING EDGE: INPUT MODE
-    // Loaded at the start of phi1, so that no mode edge falls near the sampling instant.
+    // RISING EDGE: INPUT MODE AND AUTOZERO
+    // Loaded at the start of phi1, so that no mode edge falls near the sampling instant. The
+    // autozero level spans A's phi1 and phi2: loaded at a CLK fall, it rose and fell about as P2E
+    // rises, and a late fall closed the autozero for an instant at the start of B.
     always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
             in_short <= 1'b0;
             in_ref   <= 1'b0;
+            pre_az   <= 1'b0;
         end else begin
             in_short <= mode_short;
             in_ref   <= mode_ref;
+            pre_az   <= mode_short;
         end
     end
 

@@ -44,6 +44,7 @@ module calctl_search_tb;
   always @(posedge clk) begin
     #50;
     if (in_short && in_ref) errors = {errors, " mux"};
+    if (pre_az != in_short) errors = {errors, $sformatf(" az@%0t", $realtime)};
     mode_phi1 = in_short ? "s" : in_ref ? "r" : "n";
   end
   always @(negedge clk) begin
