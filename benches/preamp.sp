@@ -18,6 +18,7 @@ preamp: calibration preamplifier with the upper comparator as its load, driven a
 *   sign_ok   1 when the comparator's Q is 1 for delta = +1 mV and 0 for delta = -1 mV
 *   ioff_na   preamp supply current with EN low (quiet part of a cycle)
 *   ion_ua    preamp supply current while enabled (for the record)
+*   az_open_ns time from A's P2E rise (502 ns) to the opening of stage 1's autozero (az1 falls)
 
 .include ../ip/preamp.spice
 .include ../ip/strongarm.spice
@@ -115,6 +116,14 @@ if vo > 1e8
   set fail = 1
 end
 set vze = "$&vo"
+let taz = -1
+meas tran taz when v(xpre.az1)=$vhs fall=1 from=502n to=702n
+if taz < 0
+  echo "ERROR: stage 1's autozero never opened in A"
+  set fail = 1
+end
+let x = 1e9*taz - 502
+set az_open_ns = "$&x"
 alterparam delta = 1e-4
 alterparam env = 1
 reset
@@ -201,5 +210,6 @@ echo "recover_ns = $recover_ns"
 echo "sign_ok = $sign_ok"
 echo "ioff_na = $ioff_na"
 echo "ion_ua = $ion_ua"
+echo "az_open_ns = $az_open_ns"
 .endc
 .end

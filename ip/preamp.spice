@@ -1,34 +1,34 @@
 * preamp: calibration preamplifier, two cascaded stages with capacitive offset storage (micresidue)
 *
 * VIP/VIN (RESP/RESN) -> input switches (on while EN and P2) -> Cin (200 fF) -> stage 1
-* (LVT NMOS pair, poly resistor loads, gain ~12) -> Cc (80 fF) -> stage 2 (LVT NMOS pair with a
+* (LVT NMOS pair, poly resistor loads, gain ~10) -> Cc (80 fF) -> stage 2 (LVT NMOS pair with a
 * tail, PMOS current-source loads whose common mode is set by a resistive sense of the outputs,
 * gain ~40) -> VOP/VON -> upper comparator CIP/CIN.
 * Both stages are fully differential with a tail, and each has a defined output common mode
 * (stage 1: tail current x load resistor; stage 2: VDD - Vsg of its loads), so a common-mode
 * drift of stage 1's outputs between conversions A and B is rejected by stage 2's pair, and the
 * overload at the start of B's phi2 moves no common mode that has to be recovered.
-* Autozero, closed while AZ and P2E (and EN):
+* Autozero, closed while AZ and P2E (and EN), until the release timer opens it about 65 ns into phi2:
 *   stage 1: its gates to VCM; Cin stores (VIP - VCM), stage 1's offset appears amplified at
 *            its output and is stored on Cc (output offset storage);
 *   stage 2: each gate shorted to its own (inverting) drain, so Cc also holds stage 2's offset
 *            (input offset storage, residual 1/A2).
-* Stage 2's switches open first (az2); stage 1's open two gate delays later (az1), still before P2
-* opens the input switches. VOP - VON has the sign of VIP - VIN.
+* Stage 2's switches open first (az2); stage 1's open two gate delays later (az1), before P2E falls.
+* VOP - VON has the sign of VIP - VIN.
 * Powered only while EN: the IB pin reaches the bias diode through an EN switch, the mirror gate is
 * grounded while EN is low (no tail current), and a PMOS header cuts both stages from VDD. All
 * always-powered control logic (EN decode, input-switch drive) uses L = 0.5 um devices: at
 * L = 0.15 um its subthreshold leakage was 134 nA at ff_hot, the whole off current of the first
 * cut. The fast autozero and equalizer logic (L 0.15) runs from its own EN header.
-* Current while enabled: 20 uA (stage 1) + 30 uA (stage 2) from VDD, plus the 10 uA bias
+* Current while enabled: 60 uA (stage 1) + 30 uA (stage 2) from VDD, plus the 10 uA bias
 * diode current that flows in at IB.
 *
 * Ports: VDD VSS VIP VIN VOP VON VCM AZ EN P2E P2 IB
 *   IB: 10 uA from the bias block flowing into the pin.
-* Checked for: preamp bench (gain_vv, offset_uv, recover_ns, sign_ok, ioff_na, ion_ua) at tt
-*   (292, -2.0, 40.2, 1, 7.6, 48.8), ss_cold (347, 19.8, 46.6, 1, 8.1, 35.9) and ff_hot (198, 72.7,
-*   36.6, 1, 1.6, 50.7). Misses: gain at tt and ff_hot (stage 2's ro falls when hot), recovery at
-*   ss_cold.
+* Checked for: preamp bench (gain_vv, offset_uv, recover_ns, sign_ok, ioff_na, ion_ua, az_open_ns)
+*   at tt (233, 28.1, 35.7, 1, 0.4, 81.7, 61.3), ss_cold (283, -1.6, 40.8, 1, 0.7, 75.4, 79.8) and
+*   ff_hot (162, 122, 32.5, 1, 1.3, 88.9, 48.2). Misses: gain everywhere (stage 2's ro falls when
+*   hot), recovery at ss_cold by 0.8 ns.
 * Junction areas: single finger, 0.29 um diffusion (ad = as = 0.29 W, pd = ps = 2 (W + 0.29)).
 
 .subckt preamp VDD VSS VIP VIN VOP VON VCM AZ EN P2E P2 IB
@@ -45,17 +45,34 @@ xp_i2 insb P2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 * ins drives 2 x (2 um NMOS) gates: Wn 1 / Wp 2 for ~0.3 ns edges
 xn_i3 ins insb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_i3 ins insb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Autozero path, fast (L 0.15: az2 must open within ~0.3 ns of P2E's fall and az1 before P2 falls,
-* >= 1 ns later; at L 0.5 az2 opened 1.1 ns after P2E at ss_cold, after P2). It runs from its own
+* Autozero path, fast (L 0.15: should the timer not have run out, az2 must open within ~0.3 ns of P2E's
+* fall and az1 before P2 falls; at L 0.5 az2 opened 1.1 ns after P2E at ss_cold, after P2). It runs from its own
 * header (vddz, on while EN) so its short-channel leakage is cut when the preamp is off; then az2 and
 * az1 float low (stage 2 switches off) and az1b low (stage 1 gates to VCM, harmless while off).
 * header: W 2 / L 0.5, carries only the gates' switching current
 xp_hdz vddz enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* az2b = nand(AZ, P2E); az2 = not az2b (stage 2 autozero)
+* Release timer: the autozero opens rel_ns after P2E rises (about 65 ns), not on P2E's fall. The next
+* stage's sampling switch kicks the residue by about 50 mV at P2E's fall, and an autozero opening
+* then stored about 7 mV of it (cal_null bench, tt); the residue is settled long before.
+* rel charges from p2ez (P2E on the switched supply, so the timer rests while off) through 410 kohm
+* into 0.3 pF and is cleared in phi1; relb = not rel
+xn_p2eb p2eb P2E VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp_p2eb p2eb P2E vddz VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_p2ez p2ez p2eb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp_p2ez p2ez p2eb vddz VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xr_rel p2ez rel VSS sky130_fd_pr__res_high_po w=0.35 l=350
+xc_rel rel VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xn_rrst rel p2eb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long channel: rel crosses the threshold slowly, so the crowbar current stays a few uA
+xn_relb relb rel VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp_relb relb rel vddz VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* az2b = nand(AZ, P2E, relb); az2 = not az2b (stage 2 autozero)
 xn_a1 az2b AZ n_a1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_a2 n_a1 P2E VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_a2 n_a1 P2E n_a2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_a4 n_a2 relb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_a1 az2b AZ vddz VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_a2 az2b P2E vddz VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_a4 az2b relb vddz VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_a3 az2 az2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_a3 az2 az2b vddz VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * az1 = az2 two inverters later (~0.2 to 0.4 ns): stage 1 opens after stage 2, before P2 falls
@@ -75,14 +92,14 @@ xn_e2 eq enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * ---------------- bias: IB -> EN switch -> diode; diode grounded while EN low ----------------
 * switch W 2 / L 0.15: < 50 mV drop at 10 uA (its leakage, EN low, flows from the bias block, not VDD)
 xn_ibs IB EN nb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* diode W 4 / L 1 at 10 uA: Vov ~0.15 V; the tails (same L) mirror it 2x and 4x; its 1/gm
+* diode W 4 / L 1 at 10 uA: Vov ~0.15 V; the tails (same L) mirror it 6x and 3x; its 1/gm
 * (~10 kOhm) against ~0.5 pF of tail gates settles a kick in ~5 ns
 xn_ibd nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pull-down while EN is low (no tail current)
 xn_ibo nb enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* supply header for both stages (vdda), on while EN: W 16 / L 0.5 drops ~30 mV at 60 uA; off, it is
+* supply header for both stages (vdda), on while EN: W 24 / L 0.5 drops ~30 mV at 90 uA; off, it is
 * in series with the off tails, so the stages leak only what a stack of off devices passes
-xp_hdr vdda enb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp_hdr vdda enb VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * ---------------- input switches: LVT transmission gates (RESP/RESN 0.6 to 1.2 V) ----------------
 * Wn 2 / Wp 4 at L 0.35: ~2 kOhm into 200 fF -> 0.4 ns, far below the residue's 3 ns settling
@@ -95,7 +112,7 @@ xp_inn VIN insb xin VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 p
 xcinp g1p xip sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcinn g1n xin sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* ---------------- stage 1: gain ~12, offset stored at its output ----------------
+* ---------------- stage 1: gain ~10, offset stored at its output ----------------
 * autozero switches g1 -> VCM, LVT TG W 1 / 2, L 0.35: the gates float through the idle cycles (0.7 V
 * apart at ss_cold when A starts) and must settle in the first ~20 ns of A's phi2 (at minimum size,
 * ~40 kOhm x 230 fF, they took 60 ns); both sides sit at VCM, so their injection is common mode
@@ -103,17 +120,19 @@ xn_z1p VCM az1 g1p VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd
 xp_z1p VCM az1b g1p VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_z1n VCM az1 g1n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_z1n VCM az1b g1n VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail: 20 uA (2x the diode, same L)
-xn_t1 s1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* input pair: LVT W 8 / L 0.5, moderate inversion at 10 uA: gm ~0.17 mS; 28 fF of gate against
-* the 200 fF Cin (attenuation ~0.87)
+* tail: 60 uA (6x the diode, same L): three times the first cut's current into a third of its load
+* resistance keeps the gain and cuts the output time constant with Cc to about 3 ns, so that stage 1
+* settles from A's overload well before the autozero opens
+xn_t1 s1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* input pair: LVT W 8 / L 0.5 at 30 uA: gm ~0.35 mS; 28 fF of gate against the 200 fF Cin
+* (attenuation ~0.87)
 xn_1p o1n g1p s1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn_1n o1p g1n s1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* loads: res_high_po w 1 / l 290 um ~93 kOhm: gain ~12 with Cin's attenuation (58 kOhm gave 6.4);
-* linear loads and a fixed tail fix the output common mode (VDD - 0.93 V; 0.63 V at ss_cold, the
-* pair keeps 0.3 V of Vds), so the stage recovers with R C (no slewing node)
-xr_1p vdda o1p VSS sky130_fd_pr__res_high_po w=1 l=290
-xr_1n vdda o1n VSS sky130_fd_pr__res_high_po w=1 l=290
+* loads: res_high_po w 1 / l 97 um ~31 kOhm: gain ~10 with Cin's attenuation; linear loads and a
+* fixed tail fix the output common mode (VDD - 0.93 V; 0.63 V at ss_cold, the pair keeps 0.3 V of
+* Vds), so the stage recovers with R C (no slewing node)
+xr_1p vdda o1p VSS sky130_fd_pr__res_high_po w=1 l=97
+xr_1n vdda o1n VSS sky130_fd_pr__res_high_po w=1 l=97
 * stage 1 clamp: anti-parallel diode-connected LVT PMOS (W 1 / L 1, own n-wells) hold the overload
 * swing near +-0.45 V differential, so Cc moves stage 2's floating gates (~0.7 V common mode at
 * ss_cold) by +-0.25 V and never below ground (no charge lost through the autozero switches)
@@ -123,7 +142,7 @@ xp_k2 o1p o1p o1n o1n sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.5
 * phi1 equalizer o1p-o1n: with the input switches open in phi1 their injection (1.2 V against 0.6 V
 * sides) overloads stage 1, which then had to settle back with R Cc in A's autozero (2.6 mV left at
 * ss_cold even with Cc 120 fF). Equalized, stage 1 starts each phi2 from zero. nfet_01v8_lvt
-* W 2 / L 0.35, gate at VDD, nodes ~0.8-0.95 V: ~5 kOhm against the 80 kOhm loads.
+* W 2 / L 0.35, gate at VDD, nodes ~0.8-0.95 V: ~5 kOhm against the 31 kOhm loads.
 xn_eq o1p eq o1n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------- coupling capacitors into stage 2 ----------------
