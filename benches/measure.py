@@ -286,6 +286,44 @@ def cal_run(w, vdd, t_from, plan, period):
             "err_abs": rt["abs_worst"], "err_signed": rt["signed_worst"], "vref": rt["vref"]}
 
 
+def cal_null_figures(c, w, plan):
+    """The calibration's null against the reference-term figure at one code (cal_null bench).
+
+    Pairs a0/b0, a1/b1 and a2/b2 are the calibration's comparisons (A: shorted input, D = -1;
+    B: reference input, D = +1), the third with the half step; then the cal plan at +-Vref/4.
+    The calibration's null is K / (G / 2) - 1 = -(R_B - R_A) / (G Vref) from the second pair,
+    which follows a B as in the calibration. pre_null_pct is the same null read through the
+    preamp: its outputs at b1 and b2 interpolated to zero across the half step (only while both
+    lie within its linear range).
+    """
+    by = check_plan(c, plan)
+    g = slope(c, by, "tm0", "tp0")
+    figure = refterm(c, by, g)
+    k = refterm(c, by, 2.0)
+    res = c["res"]
+    d1 = res[by["b1"]] - res[by["a1"]]
+    d2 = res[by["b2"]] - res[by["a2"]]
+    vref = c["vref"][by["b1"]]
+    cal_null = -d1 / (g * vref) * 100.0
+    half_step = -(d2 - d1) / (2.0 * vref) * 100.0
+    out = {
+        "null_pct": figure["signed_worst"],
+        "gain_dev_pct": (g / 2.0 - 1.0) * 100.0,
+        "k_err_pct": k["signed_worst"],
+        "cal_null_pct": cal_null,
+        "static_pct": cal_null - figure["signed_worst"],
+        "half_step_pct": half_step,
+    }
+    t = w["time"]
+    pre = at(t, w["xst.pvop"], c["tr"]) - at(t, w["xst.pvon"], c["tr"])
+    v1, v2 = pre[by["b1"]], pre[by["b2"]]
+    if max(abs(v1), abs(v2)) < PRE_LINEAR and v1 != v2:
+        out["pre_null_pct"] = v1 * half_step / (v2 - v1)
+    return out, (v1, v2)
+
+
+PRE_LINEAR = 0.35  # preamp output (V, differential) below which it is taken as linear
+
 # the conversions of the gain measurement, in the order the gain and cal benches run them
 GAIN_PLAN = [
     ("m1", -0.60, -1), ("m2", -0.10, -1),
@@ -302,10 +340,17 @@ CAL_PLAN = [
     ("tm0", -0.15, 0), ("tm1", -0.15, -1),
 ]
 
+# the cal_null bench: three calibration pairs at mid code (the third with the half step), then
+# the cal plan; A and B take their input through the input mux, so the pins read 0 V
+CAL_NULL_PLAN = [
+    ("a0", 0.0, -1), ("b0", 0.0, 1), ("a1", 0.0, -1), ("b1", 0.0, 1),
+    ("a2", 0.0, -1), ("b2", 0.0, 1),
+] + CAL_PLAN
+
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("kind", choices=["function", "gain", "settle", "cal"])
+    ap.add_argument("kind", choices=["function", "gain", "settle", "cal", "cal_null"])
     ap.add_argument("files", nargs="+")
     ap.add_argument("--vdd", type=float, required=True)
     ap.add_argument("--vcm", type=float, default=0.9)
@@ -338,6 +383,15 @@ def main(argv=None):
                 raise MeasureError("settle takes one file")
             w = load(a.files[0], base)
             out = settle_figures(w, a.vdd, a.t_from, a.settle)
+        elif a.kind == "cal_null":
+            if len(a.files) != 1:
+                raise MeasureError("cal_null takes one file")
+            w = load(a.files[0], base + ["xst.pvop", "xst.pvon"])
+            c = read_conversions(w, a.vdd, a.t_from)
+            out, (v1, v2) = cal_null_figures(c, w, CAL_NULL_PLAN)
+            print(f"# preamp output at B's read: {v1 * 1e3:+.2f} mV, with the half step {v2 * 1e3:+.2f} mV")
+            if "pre_null_pct" not in out:
+                print("# the preamp is outside its linear range: no pre_null_pct")
         else:
             runs = []
             for path in a.files:

@@ -193,6 +193,103 @@ class Gain(unittest.TestCase):
             M.gain_figures(c, M.GAIN_PLAN)
 
 
+def cal_null_convs(k_cal=1.001, k_plus=1.001, k_minus=1.001, g=2.0, g_cal=None, vref=0.6):
+    """Residues of the cal_null plan: the pairs see K = k_cal (half a step, 0.025 %, lower in the
+    third) and the chord G_cal; the transitions see k_plus, k_minus and the D = 0 slope g."""
+    g_cal = g if g_cal is None else g_cal
+    out = []
+    for label, v, d in M.CAL_NULL_PLAN:
+        k = k_cal * (1.0 - 0.00025 * (label in ("a2", "b2")))
+        if label.startswith("a"):
+            r = k * vref
+        elif label.startswith("b"):
+            r = (g_cal - k) * vref
+        elif label in ("tp0", "tm0"):
+            r = g * v
+        elif label == "tp1":
+            r = g * v - k_plus * vref
+        else:
+            r = g * v + k_minus * vref
+        out.append((v, d, r))
+    return out
+
+
+def preamp(gain=200.0, offset=0.0, clamp=0.8):
+    """Preamp outputs for the cal_null plan: gain x (R_B - R_A - offset), clamped, at each B."""
+    def extra(t):
+        out = np.zeros_like(t)
+        convs = extra.convs
+        for k, (label, _, _) in enumerate(M.CAL_NULL_PLAN):
+            if label.startswith("b"):
+                d = convs[k][2] - convs[k - 1][2]
+                start = 1e-6 + k * T
+                m = (t >= start + T / 2) & (t < start + T + 2e-9)
+                out[m] = float(np.clip(gain * (d - offset), -clamp, clamp))
+        return {"xst.pvop": VCM + out / 2, "xst.pvon": VCM - out / 2}
+    return extra
+
+
+class CalNull(unittest.TestCase):
+    def fig(self, convs, **kw):
+        extra = preamp(**kw)
+        extra.convs = convs
+        w = build(convs, extra=extra)
+        c = M.read_conversions(w, VDD, 1.05e-6)
+        return M.cal_null_figures(c, w, M.CAL_NULL_PLAN)[0]
+
+    def test_known_null_and_terms(self):
+        # K 0.1 % high against G 0.1 % low: the null is +0.2 %, the calibration sees the same
+        f = self.fig(cal_null_convs(k_cal=1.001, k_plus=1.001, k_minus=1.001, g=1.998))
+        self.assertAlmostEqual(f["gain_dev_pct"], -0.1, delta=1e-4)
+        self.assertAlmostEqual(f["k_err_pct"], 0.1, delta=1e-4)
+        self.assertAlmostEqual(f["null_pct"], 0.2002, delta=1e-3)
+        self.assertAlmostEqual(f["cal_null_pct"], 0.2002, delta=1e-3)
+        self.assertAlmostEqual(f["static_pct"], 0.0, delta=1e-4)
+        self.assertAlmostEqual(f["half_step_pct"], -0.025, delta=1e-4)
+
+    def test_static_term_sign(self):
+        # the chord that the calibration sees 0.04 % lower than the D = 0 slope: its null is
+        # 0.04 % higher than the figure's, so it leaves the figure 0.04 % low
+        f = self.fig(cal_null_convs(g=2.0, g_cal=1.9992))
+        self.assertAlmostEqual(f["static_pct"], 0.04, delta=1e-3)
+        f = self.fig(cal_null_convs(g=2.0, g_cal=2.0008))
+        self.assertAlmostEqual(f["static_pct"], -0.04, delta=1e-3)
+
+    def test_preamp_null(self):
+        # a preamp offset of 0.12 mV at its input is 0.01 % of K (2 Vref K is 1.2 V)
+        f = self.fig(cal_null_convs(k_cal=1.0), offset=0.12e-3)
+        self.assertAlmostEqual(f["cal_null_pct"], 0.0, delta=1e-4)
+        self.assertAlmostEqual(f["pre_null_pct"], 0.01, delta=2e-4)
+        f = self.fig(cal_null_convs(k_cal=1.0), offset=-0.12e-3)
+        self.assertAlmostEqual(f["pre_null_pct"], -0.01, delta=2e-4)
+
+    def test_saturated_preamp_gives_no_null(self):
+        f = self.fig(cal_null_convs(k_cal=1.01), gain=300.0)
+        self.assertNotIn("pre_null_pct", f)
+
+    def test_missing_preamp_output_fails(self):
+        convs = cal_null_convs()
+        extra = preamp()
+        extra.convs = convs
+        path = os.path.join(tempfile.mkdtemp(), "n.dat")
+        write(build(convs, extra=extra), path, drop="xst.pvon")
+        r = run_cli("cal_null", path, "--vdd", "1.8", "--from", "1.05e-6")
+        self.assertNotEqual(r.returncode, 0)
+        self.assertIn("missing vectors", r.stderr)
+
+    def test_cli(self):
+        convs = cal_null_convs(k_cal=1.0005, k_plus=1.0005, k_minus=1.0003)
+        extra = preamp()
+        extra.convs = convs
+        path = os.path.join(tempfile.mkdtemp(), "n.dat")
+        write(build(convs, extra=extra), path)
+        r = run_cli("cal_null", path, "--vdd", "1.8", "--from", "1.05e-6")
+        self.assertEqual(r.returncode, 0, r.stderr)
+        f = figures(r.stdout)
+        self.assertAlmostEqual(f["k_err_pct"], 0.05, delta=1e-4)
+        self.assertAlmostEqual(f["static_pct"], 0.0, delta=1e-4)
+
+
 class Settle(unittest.TestCase):
     def test_single_pole(self):
         # residue starts 3 ns after CLK falls with tau = 5 ns: error at 40 ns is exp(-37/5)
