@@ -236,6 +236,103 @@ class Gain(unittest.TestCase):
                 M.gain_figures(c, M.GAIN_PLAN, M.GAIN_REGIONS)
 
 
+def cal_null_convs(k_cal=1.001, k_plus=1.001, k_minus=1.001, g=2.0, g_cal=None, vref=0.6):
+    """Residues of the cal_null plan: the pairs see K = k_cal (half a step, 0.025 %, lower in the
+    third) and the chord G_cal; the transitions see k_plus, k_minus and the D = 0 slope g."""
+    g_cal = g if g_cal is None else g_cal
+    out = []
+    for label, v, d in M.CAL_NULL_PLAN:
+        k = k_cal * (1.0 - 0.00025 * (label in ("a2", "b2")))
+        if label.startswith("a"):
+            r = k * vref
+        elif label.startswith("b"):
+            r = (g_cal - k) * vref
+        elif label in ("tp0", "tm0"):
+            r = g * v
+        elif label == "tp1":
+            r = g * v - k_plus * vref
+        else:
+            r = g * v + k_minus * vref
+        out.append((v, d, r))
+    return out
+
+
+def preamp(gain=200.0, offset=0.0, clamp=0.8):
+    """Preamp outputs for the cal_null plan: gain x (R_B - R_A - offset), clamped, at each B."""
+    def extra(t):
+        out = np.zeros_like(t)
+        convs = extra.convs
+        for k, (label, _, _) in enumerate(M.CAL_NULL_PLAN):
+            if label.startswith("b"):
+                d = convs[k][2] - convs[k - 1][2]
+                start = 1e-6 + k * T
+                m = (t >= start + T / 2) & (t < start + T + 2e-9)
+                out[m] = float(np.clip(gain * (d - offset), -clamp, clamp))
+        return {"xst.pvop": VCM + out / 2, "xst.pvon": VCM - out / 2}
+    return extra
+
+
+class CalNull(unittest.TestCase):
+    def fig(self, convs, **kw):
+        extra = preamp(**kw)
+        extra.convs = convs
+        w = build(convs, extra=extra)
+        c = M.read_conversions(w, VDD, 1.05e-6)
+        return M.cal_null_figures(c, w, M.CAL_NULL_PLAN)[0]
+
+    def test_known_null_and_terms(self):
+        # K 0.1 % high against G 0.1 % low: the null is +0.2 %, the calibration sees the same
+        f = self.fig(cal_null_convs(k_cal=1.001, k_plus=1.001, k_minus=1.001, g=1.998))
+        self.assertAlmostEqual(f["gain_dev_pct"], -0.1, delta=1e-4)
+        self.assertAlmostEqual(f["k_err_pct"], 0.1, delta=1e-4)
+        self.assertAlmostEqual(f["null_pct"], 0.2002, delta=1e-3)
+        self.assertAlmostEqual(f["cal_null_pct"], 0.2002, delta=1e-3)
+        self.assertAlmostEqual(f["static_pct"], 0.0, delta=1e-4)
+        self.assertAlmostEqual(f["half_step_pct"], -0.025, delta=1e-4)
+
+    def test_static_term_sign(self):
+        # the chord that the calibration sees 0.04 % lower than the D = 0 slope: its null is
+        # 0.04 % higher than the figure's, so it leaves the figure 0.04 % low
+        f = self.fig(cal_null_convs(g=2.0, g_cal=1.9992))
+        self.assertAlmostEqual(f["static_pct"], 0.04, delta=1e-3)
+        f = self.fig(cal_null_convs(g=2.0, g_cal=2.0008))
+        self.assertAlmostEqual(f["static_pct"], -0.04, delta=1e-3)
+
+    def test_preamp_null(self):
+        # a preamp offset of 0.12 mV at its input is 0.01 % of K (2 Vref K is 1.2 V)
+        f = self.fig(cal_null_convs(k_cal=1.0), offset=0.12e-3)
+        self.assertAlmostEqual(f["cal_null_pct"], 0.0, delta=1e-4)
+        self.assertAlmostEqual(f["pre_null_pct"], 0.01, delta=2e-4)
+        f = self.fig(cal_null_convs(k_cal=1.0), offset=-0.12e-3)
+        self.assertAlmostEqual(f["pre_null_pct"], -0.01, delta=2e-4)
+
+    def test_saturated_preamp_gives_no_null(self):
+        f = self.fig(cal_null_convs(k_cal=1.01), gain=300.0)
+        self.assertNotIn("pre_null_pct", f)
+
+    def test_missing_preamp_output_fails(self):
+        convs = cal_null_convs()
+        extra = preamp()
+        extra.convs = convs
+        path = os.path.join(tempfile.mkdtemp(), "n.dat")
+        write(build(convs, extra=extra), path, drop="xst.pvon")
+        r = run_cli("cal_null", path, "--vdd", "1.8", "--from", "1.05e-6")
+        self.assertNotEqual(r.returncode, 0)
+        self.assertIn("missing vectors", r.stderr)
+
+    def test_cli(self):
+        convs = cal_null_convs(k_cal=1.0005, k_plus=1.0005, k_minus=1.0003)
+        extra = preamp()
+        extra.convs = convs
+        path = os.path.join(tempfile.mkdtemp(), "n.dat")
+        write(build(convs, extra=extra), path)
+        r = run_cli("cal_null", path, "--vdd", "1.8", "--from", "1.05e-6")
+        self.assertEqual(r.returncode, 0, r.stderr)
+        f = figures(r.stdout)
+        self.assertAlmostEqual(f["k_err_pct"], 0.05, delta=1e-4)
+        self.assertAlmostEqual(f["static_pct"], 0.0, delta=1e-4)
+
+
 class Settle(unittest.TestCase):
     def test_single_pole(self):
         # residue starts 3 ns after CLK falls with tau = 5 ns: error at 40 ns is exp(-37/5)
@@ -305,23 +402,91 @@ class Cli(unittest.TestCase):
         r = run_cli("function", self.path, "--vdd", "1.8", "--from", "5e-6")
         self.assertNotEqual(r.returncode, 0)
 
+    def cal_file(self, name, kp=1.0, km=1.0, g=2.0, code=22, sat=0, t_rst=0.25e-6, vref=0.6):
+        """A calibration run: reset released at t_rst, done at 7.1 us, then the cal plan with
+        reference terms kp (at +Vt) and km (at -Vt), as K Vref, and the D = 0 slope g."""
+        def extra(t):
+            e = {"rst_n": np.where(t > t_rst, VDD, 0.0), "done": np.where(t > 7.1e-6, VDD, 0.0),
+                 "sat": np.full_like(t, VDD * sat)}
+            for b in range(5):
+                e[f"t{b}"] = np.full_like(t, VDD * ((code >> b) & 1))
+            return e
+        convs = []
+        for label, v, d in M.CAL_PLAN:
+            k = kp if v > 0 else km
+            convs.append((v, d, g * v - d * vref * k))
+        path = os.path.join(self.dir.name, name)
+        write(build(convs, t0=7.2e-6, extra=extra, vref=vref), path)
+        return path
+
+    def cal(self, *paths):
+        return run_cli("cal", *paths, "--vdd", "1.8", "--from", "7.25e-6")
+
     def test_cal_code_and_cycles(self):
         # reset released at 0.25 us, done at 7.1 us: 34.25 cycles; code 0b10110 = 22
-        def extra(t):
-            e = {"rst_n": np.where(t > 0.25e-6, VDD, 0.0), "done": np.where(t > 7.1e-6, VDD, 0.0),
-                 "sat": np.zeros_like(t)}
-            for b, bit in enumerate([0, 1, 1, 0, 1]):
-                e[f"t{b}"] = np.full_like(t, VDD * bit)
-            return e
-        convs = [(v, d, 2.0 * v - d * 0.6 * (1.0015 if v > 0 else 1.0)) for _, v, d in M.CAL_PLAN]
-        w = build(convs, t0=7.2e-6, extra=extra)
-        write(w, self.path)
-        r = run_cli("cal", self.path, "--vdd", "1.8", "--from", "7.25e-6")
+        r = self.cal(self.cal_file("a.dat", kp=1.0015))
         self.assertEqual(r.returncode, 0, r.stderr)
         f = figures(r.stdout)
         self.assertAlmostEqual(f["cal_cycles"], 34.25, delta=0.01)
         self.assertEqual(f["cal_code"], 22)
+        self.assertEqual(f["cal_sat"], 0)
         self.assertAlmostEqual(f["refterm_err_pct"], 0.15, delta=1e-3)
+        self.assertAlmostEqual(f["vref_mv"], 600.0, delta=1e-3)
+
+    def test_cal_against_half_gain(self):
+        # K = G/2 with G 0.4 % low is no error; the same K against G = 2 would read -0.2 %
+        r = self.cal(self.cal_file("a.dat", kp=0.998, km=0.998, g=1.996))
+        f = figures(r.stdout)
+        self.assertAlmostEqual(f["refterm_err_pct"], 0.0, delta=1e-3)
+        r = self.cal(self.cal_file("b.dat", kp=0.998, km=0.998, g=2.0))
+        f = figures(r.stdout)
+        self.assertAlmostEqual(f["refterm_err_pct"], 0.2, delta=1e-3)
+
+    def test_cal_worst_of_two_runs_both_orders(self):
+        # run a: -0.08 % at -Vt, code 9, 34.25 cycles; run b: +0.05 % at +Vt, code 23, sat, 34.75 cycles
+        a = self.cal_file("a.dat", km=0.9992, code=9)
+        b = self.cal_file("b.dat", kp=1.0005, code=23, sat=1, t_rst=0.15e-6)
+        for order in ((a, b), (b, a)):
+            r = self.cal(*order)
+            self.assertEqual(r.returncode, 0, r.stderr)
+            f = figures(r.stdout)
+            self.assertAlmostEqual(f["refterm_err_pct"], 0.08, delta=1e-3)
+            self.assertEqual(f["cal_code"], 9)
+            self.assertEqual(f["cal_sat"], 1)
+            self.assertAlmostEqual(f["cal_cycles"], 34.75, delta=0.01)
+
+    def test_cal_swapped_forcing_fails(self):
+        path = self.cal_file("a.dat")
+        # a D = +1 conversion read as D = -1 must not give a figure
+        text = open(path).read().split("\n")
+        header = text[0].split()
+        idp, idn = header.index("v(dp)"), header.index("v(dn)")
+        rows = [line.split() for line in text[1:] if line.strip()]
+        for row in rows:
+            row[idp], row[idn] = row[idn], row[idp]
+        with open(path, "w") as f:
+            f.write(text[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+        r = self.cal(path)
+        self.assertNotEqual(r.returncode, 0)
+        self.assertNotIn("refterm_err_pct", r.stdout)
+
+    def test_cal_missing_or_garbled_run_fails(self):
+        good = self.cal_file("a.dat")
+        r = self.cal(good, os.path.join(self.dir.name, "absent.dat"))
+        self.assertNotEqual(r.returncode, 0)
+        self.assertNotIn("refterm_err_pct", r.stdout)
+        bad = os.path.join(self.dir.name, "bad.dat")
+        def extra(t):
+            e = {"rst_n": np.where(t > 0.25e-6, VDD, 0.0), "done": np.where(t > 7.1e-6, VDD, 0.0),
+                 "sat": np.zeros_like(t)}
+            for b in range(5):
+                e[f"t{b}"] = np.zeros_like(t)
+            return e
+        convs = [(v, d, 2.0 * v - d * 0.6) for _, v, d in M.CAL_PLAN]
+        write(build(convs, t0=7.2e-6, extra=extra), bad, garble=True)
+        r = self.cal(good, bad)
+        self.assertNotEqual(r.returncode, 0)
+        self.assertIn("unparsed", r.stderr)
 
     def test_cal_never_done(self):
         def extra(t):
@@ -335,7 +500,6 @@ class Cli(unittest.TestCase):
         r = run_cli("cal", self.path, "--vdd", "1.8", "--from", "7.25e-6")
         self.assertNotEqual(r.returncode, 0)
         self.assertIn("never reports done", r.stderr)
-
 
 if __name__ == "__main__":
     unittest.main()
