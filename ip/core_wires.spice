@@ -1,18 +1,23 @@
-* core_wires: estimated wire loads on the core's inner nets, named from the level that holds the core
-* as xcore (ip/stage.spice, and the benches that build the core's blocks in a wrapper of that name).
-* They leave when the stage benches take the core's extraction. Rule and plate-b value as in
-* ip/wires.spice.
+* core_wires: estimated wire loads on the core's inner nets, seen from the level that holds xcore
+
+* ---- PLATES
 cw_a1   xcore.xsamp.a1   VSS 6f   $ plate-a route to its switches and the OTA input, 30 um
 cw_a3   xcore.xsamp.a3   VSS 6f
 cw_a11  xcore.xsamp.a11  VSS 6f
 cw_a33  xcore.xsamp.a33  VSS 6f
+* The MIM model has no bottom-plate parasitic, so it is carried here: metal 3 over the field,
+* 12.4 aF/um^2 x 256 um^2 + 41 aF/um x 64 um = 5.8 fF.
 cw_b1   xcore.xsamp.b1   VSS 5.8f $ MIM bottom plate to substrate
 cw_b3   xcore.xsamp.b3   VSS 5.8f
 cw_b11  xcore.xsamp.b11  VSS 5.8f
 cw_b33  xcore.xsamp.b33  VSS 5.8f
+
+* ---- CMFB
 cw_vcmf xcore.VCMFB VSS 6f   $ CMFB to OTA, 30 um
 cw_vbcm xcore.VBCM  VSS 6f
-* bootstrap of each main/counterpart pair to its two switches, 60 um
+
+* ---- BOOTSTRAPS
+* each pair's bootstrap to its two switches, 60 um
 cw_bst1 xcore.xsamp.t1   VSS 12f
 cw_bst3 xcore.xsamp.t3   VSS 12f
 cw_bsq1 xcore.xsamp.q1   VSS 12f

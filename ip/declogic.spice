@@ -1,28 +1,7 @@
-* declogic: sub-ADC decision and forcing logic to the reference selects (micresidue)
-*
-* D = +1 if (FEN and FUP) or (not FEN and DH)
-* D = -1 if (FEN and not FUP) or (not FEN and DL and not DH)
-* D =  0 otherwise (an undecided comparator, outputs 0/0, gives D = 0), and whenever FZ is high
-*        (forced zero: the gain and cal benches' D = 0 conversions at the transitions).
-* SMP = SPN = P2 and D=+1;  SMZ = SPZ = P2 and D=0;  SMN = SPP = P2 and D=-1 (all low in phi1).
-* Break-before-make: each select's NAND also takes the inverted, sensed level of the other two
-* select outputs (SMx pins), so a select rises only after the others have fallen below mid-rail.
-* DP, DN: D = +1, D = -1, ungated (the stage's digital outputs).
-* Static CMOS, kit devices (nfet_01v8 / pfet_01v8, L 0.15).
-*
-* Load estimate per select output (drives one sampnet select and one trim select):
-*   sampnet reference transmission gate, LVT, W ~20 um at L 0.35 (R <= 300 Ohm at ss_cold):
-*   ~70 fF of gate, + its complement inverter ~10 fF; trim decode gates ~30 fF; wire
-*   ~200 um x 0.2 fF/um = 40 fF  ->  ~150 fF; drivers sized for 250 fF:
-*   Wn 4 / Wp 8 -> ~0.2 ns (tt), ~0.3 ns (ss_cold) edge time constant.
-*
-* Ports: VDD VSS DH DL FEN FUP FZ P2 SMP SMZ SMN SPP SPZ SPN DP DN
-* Checked for: comparator bench (as the comparator's Q load, DH = Q) at tt and ss_cold.
-* Junction areas: single finger, 0.29 um diffusion (ad = as = 0.29 W, pd = ps = 2 (W + 0.29)).
-
+* declogic: sub-ADC decision and forcing logic to the reference selects
 .subckt declogic VDD VSS DH DL FEN FUP FZ P2 SMP SMZ SMN SPP SPZ SPN DP DN
 
-* ---- input inverters (minimum: Wn 0.42 / Wp 0.84; one or two gate loads each) ----
+* ---- INPUT INVERTERS
 xn_fenb fenb FEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_fenb fenb FEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_fupb fupb FUP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -30,7 +9,8 @@ xp_fupb fupb FUP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 xn_dhb  dhb  DH  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_dhb  dhb  DH  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* ---- dpb = not(FEN.FUP + FENB.DH)  (AOI22; series pairs Wn 0.84, parallel-series PMOS Wp 1.68) ----
+* ---- D = +1
+* dpb = not(FEN.FUP + FENB.DH), AOI22
 xn_p1 dpb FEN n_p1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_p2 n_p1 FUP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_p3 dpb fenb n_p3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -39,14 +19,14 @@ xp_p1 m_p FEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3
 xp_p2 m_p FUP VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xp_p3 dpb fenb m_p VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xp_p4 dpb DH m_p VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-* dpl = nor(dpb, FZ): D = +1 unless forced to zero (Wn 0.84 / Wp 2 x 3.36 in series: the drive of
-* a 1.68 um inverter; drives the select NANDs, the NOR and the DP buffer)
+* dpl = nor(dpb, FZ), series PMOS 3.36 for a 1.68 um drive
 xn_dp  dpl dpb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_dpz dpl FZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_dpz m_dpz FZ VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 xp_dp  dpl dpb m_dpz VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 
-* ---- dmb = not(FEN.FUPB + FENB.DL.DHB)  (AOI32; NMOS of the 3-stack 1.26 um) ----
+* ---- D = -1
+* dmb = not(FEN.FUPB + FENB.DL.DHB), AOI32
 xn_m1 dmb FEN n_m1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_m2 n_m1 fupb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_m3 dmb fenb n_m3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
@@ -57,19 +37,23 @@ xp_m2 m_m fupb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=
 xp_m3 dmb fenb m_m VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xp_m4 dmb DL m_m VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xp_m5 dmb dhb m_m VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-* dml = nor(dmb, FZ): D = -1 unless forced to zero (sizes as dpl)
+* dml = nor(dmb, FZ), sizes as dpl
 xn_dm  dml dmb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_dmz dml FZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_dmz m_dmz FZ VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 xp_dm  dml dmb m_dmz VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 
-* ---- dzl = nor(dpl, dml) (PMOS stack 2 x 1.68) ----
+* ---- D = 0
+* A comparator still in reset (outputs 0/0) gives D = 0, as does FZ.
+* dzl = nor(dpl, dml)
 xn_z1 dzl dpl VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_z2 dzl dml VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_z1 m_z dpl VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xp_z2 dzl dml m_z VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
-* ---- sensed select levels for the interlock: fX = not SMX (minimum inverters on the pins) ----
+* ---- BREAK-BEFORE-MAKE SENSE
+* Each select's NAND also takes the inverted level of the other two select pins, so a select rises
+* only after the others have fallen below mid-rail.
 xn_fp fp SMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_fp fp SMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_fz fsz SMZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -77,7 +61,8 @@ xp_fz fsz SMZ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xn_fn fn SMN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_fn fn SMN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* ---- select P (D=+1): ap = nand4(P2, dpl, fsz, fn); NMOS stack of 4 at 1.68 um, PMOS 0.84 each ----
+* ---- SELECT P (SMP, SPN)
+* ap = nand4(P2, dpl, fsz, fn)
 xn_ap1 ap P2 n_ap1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xn_ap2 n_ap1 dpl n_ap2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xn_ap3 n_ap2 fsz n_ap3 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -86,19 +71,19 @@ xp_ap1 ap P2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 xp_ap2 ap dpl VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_ap3 ap fsz VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_ap4 ap fn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* ap -> bp (inverter 1/2) -> cp (inverter 1.5/3) -> pins (inverters 4/8): fan-out ~3 a stage,
-* even count after the NAND so the pins are true
+* buffer chain, fan-out ~3 a stage
 xn_bp bp ap VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_bp bp ap VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_cp cp bp VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xp_cp cp bp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* pin drivers SMP, SPN: Wn 4 / Wp 8 for ~250 fF each (see the load estimate above)
+* pin drivers for 250 fF, ~0.3 ns edge at ss_cold
 xn_smp SMP cp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_smp SMP cp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn_spn SPN cp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_spn SPN cp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ---- select Z (D=0): az = nand4(P2, dzl, fp, fn); same sizes ----
+* ---- SELECT Z (SMZ, SPZ)
+* az = nand4(P2, dzl, fp, fn), sizes as select P
 xn_az1 az P2 n_az1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xn_az2 n_az1 dzl n_az2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xn_az3 n_az2 fp n_az3 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -116,7 +101,8 @@ xp_smz SMZ cz VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 xn_spz SPZ cz VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_spz SPZ cz VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ---- select N (D=-1): an = nand4(P2, dml, fp, fsz); same sizes ----
+* ---- SELECT N (SMN, SPP)
+* an = nand4(P2, dml, fp, fsz), sizes as select P
 xn_an1 an P2 n_an1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xn_an2 n_an1 dml n_an2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xn_an3 n_an2 fp n_an3 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -134,7 +120,8 @@ xp_smn SMN cn VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 xn_spp SPP cn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_spp SPP cn VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ---- digital outputs DP = dpl, DN = dml, through two inverters (Wn 1 / Wp 2) for a wire to the logic ----
+* ---- DIGITAL OUTPUTS
+* DP = dpl, DN = dml, not gated by P2
 xn_dp1 dpi dpl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_dp1 dpi dpl VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_dp2 DP dpi VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,22 +1,12 @@
-* wires: estimated wire loads of the stage, included inside .subckt stage (ip/stage.spice).
-*
-* Each C element here stands for the capacitance of wiring that is not drawn yet: a parasitic, not a
-* designed capacitor (no kit device exists for it); each leaves this file when its block is drawn
-* and extracted. Rule (micresidue architecture, section 3): at least 5 fF a net, 0.2 fF per um of
-* the expected length, to VSS. The MIM model of the kit has no bottom-plate parasitic, so the
-* sampling capacitors' bottom plates (plate b, metal 3, about 16 um square) carry it here:
-* 12.4 aF/um^2 x 256 um^2 + 41 aF/um x 64 um = 5.8 fF (the kit's Magic technology values for
-* metal 3 over the field).
-* Inner nodes of a block are named by instance path (xsamp.a1 is node a1 inside xsamp).
-* Not modelled yet: couplings between nets (input to output of the OTA, design review B1), which
-* the layout sets; the extraction of the drawn core replaces this file's part of them.
+* wires: estimated loads of the stage wiring that is not drawn yet, parasitics to VSS
 
-* ---- the core's inner nets (plates, VCMFB, VBCM): ip/core_wires.spice, inside the core
-* trim bridge nodes: 42 unit top plates and their wiring (the trim's own estimate, devices aside)
+* ---- TRIM BRIDGE NODES
+* 42 unit top plates and their wiring
 cw_ym   xtrimm.y   VSS 6.5f
 cw_yp   xtrimp.y   VSS 6.5f
 
-* ---- analog nets between blocks
+* ---- ANALOG NETS
+* 0.2 fF per um, at least 5 fF a net
 cw_xm   XM    VSS 10f  $ OTA input: sampnet, trim bridge, OTA gate, 50 um
 cw_xp   XP    VSS 10f
 cw_resp RESP  VSS 30f  $ residue: OTA, sampnet, CMFB, preamp, next stage, 150 um
@@ -33,7 +23,8 @@ cw_vcm  VCM   VSS 60f  $ common-mode distribution, 300 um
 cw_refp REFP  VSS 60f  $ reference distribution, 300 um
 cw_refn REFN  VSS 60f
 
-* ---- clock phases and strobes (clkgen to sampnet, trims, CMFB, preamp, comparators), 200 um
+* ---- PHASES AND STROBES
+* clkgen to every block, 200 um
 cw_p1e  P1E  VSS 40f
 cw_p1eb P1EB VSS 40f
 cw_p1   P1   VSS 40f
@@ -45,7 +36,8 @@ cw_p2b  P2B  VSS 40f
 cw_stbs STBS VSS 16f   $ 80 um
 cw_stbc STBC VSS 16f
 
-* ---- decisions and reference selects (declogic to sampnet and both trims), 150 um
+* ---- DECISIONS AND SELECTS
+* declogic to sampnet and trims, 150 um
 cw_cmp  CMP VSS 8f
 cw_dl   DL  VSS 8f
 cw_smp  SMP VSS 30f
@@ -55,7 +47,8 @@ cw_spp  SPP VSS 30f
 cw_spz  SPZ VSS 30f
 cw_spn  SPN VSS 30f
 
-* ---- control inputs from the calibration logic, 50 um each
+* ---- CONTROLS
+* from the calibration logic, 50 um each
 cw_t4   T4   VSS 10f
 cw_t3   T3   VSS 10f
 cw_t2   T2   VSS 10f
