@@ -1,14 +1,8 @@
-* clkgen bench: micresidue phase generator with its estimated phase-line loads
-* CLK from a 0/VDD source through 50 ohm with 200 ps edges, period 200 ns (CLK high = phi1).
-* Loads are kit devices standing for the gates each line drives (clkgen header lists the estimate):
-* LVT gates at L 0.35 with their channels on a VCM node, standard-device gates at L 0.15, and a
-* 30 fF MIM wire estimate a line. Figures (50 % of VDD, second cycle):
-*   nonoverlap12_ns  earliest of P2E/P2 rise, P2EB/P2B fall  -  latest of P1E/P1 fall, P1EB/P1B rise
-*   nonoverlap21_ns  earliest of P1E/P1 rise, P1EB/P1B fall  -  latest of P2E/P2 fall, P2EB/P2B rise
-*   p1e_lead_ns (P1 fall - P1E fall), p2e_lead_ns (P2 fall - P2E fall),
-*   clk_p2_ns (CLK 50 % fall at the pin to P2 50 % rise), stbs_delay_ns (P1E fall to STBS rise).
+* clkgen bench: the phase generator with its estimated phase-line loads
 .include ../ip/clkgen.spice
 
+* ---- SOURCES
+* CLK through 50 ohm with 200 ps edges, high in phi1
 vdd vdd 0 {vdd}
 vcmsrc vcms 0 {vcm}
 rvcm vcms vcmn 100
@@ -17,7 +11,9 @@ rclk clks clk 50
 
 xdut vdd 0 clk p1e p1eb p1 p1b p2e p2eb p2 p2b stbs stbc clkgen
 
-* ---- loads: NMOS lines on LVT NMOS gates, PMOS lines on LVT PMOS gates (channel at VCM)
+* ---- LOADS
+* kit gates standing for the estimated load of each line
+* NMOS lines on LVT NMOS gates, PMOS lines on LVT PMOS gates (channel at VCM)
 xl1e  vcmn p1e  vcmn 0   sky130_fd_pr__nfet_01v8_lvt w=16  l=0.35 ad=4.64  as=4.64  pd=32.58  ps=32.58
 xl1eb vcmn p1eb vcmn vdd sky130_fd_pr__pfet_01v8_lvt w=32  l=0.35 ad=9.28  as=9.28  pd=64.58  ps=64.58
 xl1   vcmn p1   vcmn 0   sky130_fd_pr__nfet_01v8_lvt w=86  l=0.35 ad=24.94 as=24.94 pd=172.58 ps=172.58
@@ -29,12 +25,12 @@ xl2bs 0    p2b  0    0   sky130_fd_pr__nfet_01v8     w=16  l=0.15 ad=4.64  as=4.
 xl2e  vcmn p2e  vcmn 0   sky130_fd_pr__nfet_01v8_lvt w=32  l=0.35 ad=9.28  as=9.28  pd=64.58  ps=64.58
 xl2es 0    p2e  0    0   sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
 xl2eb vcmn p2eb vcmn vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=0.35 ad=23.2  as=23.2  pd=160.58 ps=160.58
-* strobes: two StrongARM clock inputs each (tail NMOS + reset PMOS), standard devices
+* strobes: two StrongARM clock inputs each
 xlsn  0    stbs 0    0   sky130_fd_pr__nfet_01v8     w=16  l=0.15 ad=4.64  as=4.64  pd=32.58  ps=32.58
 xlsp  vdd  stbs vdd  vdd sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32  as=2.32  pd=16.58  ps=16.58
 xlcn  0    stbc 0    0   sky130_fd_pr__nfet_01v8     w=16  l=0.15 ad=4.64  as=4.64  pd=32.58  ps=32.58
 xlcp  vdd  stbc vdd  vdd sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32  as=2.32  pd=16.58  ps=16.58
-* wire estimate, 30 fF a line: MIM 3.73 um square = (3.88 um)^2 x 2 fF/um^2
+* wire estimate, 30 fF a line
 xw1 p1e 0 sky130_fd_pr__cap_mim_m3_1 w=3.73 l=3.73
 xw2 p1eb 0 sky130_fd_pr__cap_mim_m3_1 w=3.73 l=3.73
 xw3 p1 0 sky130_fd_pr__cap_mim_m3_1 w=3.73 l=3.73
@@ -50,6 +46,7 @@ xw10 stbc 0 sky130_fd_pr__cap_mim_m3_1 w=3.73 l=3.73
 set num_threads=1
 save clk p1e p1eb p1 p1b p2e p2eb p2 p2b stbs stbc vdd
 tran 5p 410n 190n 5p
+* edges at 50 % of VDD
 let vh = v(vdd)[0]/2
 * saved from 190 ns: CLK rises at 200 ns and 400 ns (P2 group falls, P1 group rises: index 2 is
 * the 400 ns edge) and falls at 300 ns (P1 group falls, P2 group rises: index 1)
@@ -116,6 +113,7 @@ if vecmin(tall) < 0
   echo "ERROR: a clkgen measure failed (an edge is missing)"
   quit 1
 end
+* nonoverlap: earliest edge of one phase group less the latest of the other
 let g = vector(4)
 let g[0] = t1e_f
 let g[1] = t1eb_r

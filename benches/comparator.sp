@@ -1,16 +1,4 @@
 comparator: StrongARM with the threshold ladder, real strobe edges and the declogic load
-* The upper sub-ADC comparator as the stage uses it: THP = TH5, THN = TH3 from the ladder on
-* REFP/REFN (100 Ohm a side from the bench); inputs through 100 Ohm with 1 ns edges; strobes with
-* 200 ps edges through a CMOS inverter; Q into the declogic (DH), QB into an equal gate load; the
-* declogic's select outputs loaded with 150 fF each (its load estimate).
-* Prints:
-*   t_dec_ns     STBS 50 % to Q 50 %, INP - INN = 150 mV + 10 mV
-*   thr_err_mv   measured threshold minus 150 mV (bisection of INP - INN, 12 short runs)
-*   t_dec_cal_ns SEL high, CIP - CIN = 10 mV, STBC 50 % to Q 50 %
-*   kick_mv      largest move of TH5 - TH3 during a decision (kick-back on the taps)
-*   tap_settle_uv TH5 - TH3 just before the next strobe (200 ns later) minus its quiet value
-*   ladder_ua    current drawn from REFP
-*   t_sel_ns     STBS 50 % to SMP 50 % through the declogic (P2 already high)
 
 .include ../ip/strongarm.spice
 .include ../ip/refladder.spice
@@ -21,8 +9,9 @@ comparator: StrongARM with the threshold ladder, real strobe edges and the declo
 .param selv = 0
 .csparam vddc = {vdd}
 
+* ---- SOURCES AND LADDER
 vdd vdd 0 {vdd}
-* reference and common mode through 100 Ohm
+* reference and common mode through 100 ohm
 vrp rps 0 {vcm+vref/2}
 rrp rps refp 100
 vrn rns 0 {vcm-vref/2}
@@ -31,12 +20,12 @@ vvcm vcms 0 {vcm}
 rvcm vcms vcm 100
 xlad refp refn th3 th5 0 refladder
 
-* sub-ADC input (SINP/SINN), 1 ns edges at 2 ns, through 100 Ohm
+* sub-ADC input, 1 ns edges at 2 ns, through 100 ohm
 vip ips 0 pwl(0 {vcm} 2n {vcm} 3n {vcm+vin/2})
 rip ips inp 100
 vin ins 0 pwl(0 {vcm} 2n {vcm} 3n {vcm-vin/2})
 rin ins inn 100
-* calibration input (preamp outputs), through 100 Ohm
+* calibration input, as from the preamp, through 100 ohm
 vcp cps 0 pwl(0 {vcm} 2n {vcm} 3n {vcm+vcal/2})
 rcp cps cip 100
 vcn cns 0 pwl(0 {vcm} 2n {vcm} 3n {vcm-vcal/2})
@@ -49,8 +38,8 @@ xps1 selb selsrc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xns2 sel selb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xps2 sel selb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* strobes: 200 ps edges into a CMOS inverter (Wn 2 / Wp 4, as a clock-generator output);
-* high 10 ns to 110 ns, again from 210 ns; the unselected strobe stays low
+* strobes: 200 ps edges into an inverter as in the clock generator
+* high from 10 to 110 ns and again from 210 ns
 vsbs sbsn 0 pulse({vdd} 0 10n 200p 200p 100n 200n)
 vsbc sbcn 0 pulse({vdd} 0 10n 200p 200p 100n 200n)
 xnsb stbs_i sbsn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -58,17 +47,18 @@ xpsb stbs_i sbsn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xncb stbc_i sbcn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcb stbc_i sbcn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* ---- COMPARATOR AND LOADS
 xcmp vdd 0 inp inn th5 th3 cip cin vcm sel selb stbs_i stbc_i q qb strongarm
 
-* load: Q into the declogic (DH), QB into an equal gate (inverter Wn 1.26 / Wp 2.52)
-* P2 high from 5 ns (200 ps edge through an inverter); no forcing (FEN = FUP = 0); DL low
+* Q into the declogic, QB into an equal gate
+* P2 high from 5 ns, no forcing, DL low
 vp2 p2n 0 pwl(0 {vdd} 5n {vdd} 5.2n 0)
 xnp2 p2 p2n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpp2 p2 p2n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdec vdd 0 q 0 0 0 0 p2 smp smz smn spp spz spn dp dn declogic
 xnqb qbl qb 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xpqb qbl qb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-* select loads: ~150 fF each (sampnet gate + trim gates + wire, see declogic)
+* select loads, ~150 fF each
 xl1 smp 0 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 xl2 smz 0 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 xl3 smn 0 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
@@ -82,7 +72,8 @@ set fail = 0
 let vh = 0.5*vddc
 set vhs = "$&vh"
 
-* ---- 1. decision time at 10 mV overdrive, kick-back and tap settling, ladder current ----
+* ---- DECISION, KICK-BACK AND LADDER
+* 10 mV overdrive, STBS to Q at 50 %
 alterparam vin = 0.16
 alterparam selv = 0
 reset
@@ -92,6 +83,7 @@ let tdec = -1
 let tsel = -1
 meas tran tdec trig v(stbs_i) val=$&vh rise=1 targ v(q) val=$&vh rise=1
 meas tran tsel trig v(stbs_i) val=$&vh rise=1 targ v(smp) val=$&vh rise=1
+* kick: largest move of TH5 - TH3 in a decision, tap settling: TH5 - TH3 before the next strobe
 let dth = v(th5) - v(th3)
 let tq = -1
 meas tran tq find dth at=9.9n
@@ -127,7 +119,8 @@ set tap_settle_uv = "$&x"
 let x = -1e6*ilad
 set ladder_ua = "$&x"
 
-* ---- 2. threshold: bisection of INP - INN, decision read 5 ns after the strobe ----
+* ---- THRESHOLD
+* bisection of INP - INN in 12 short runs, decision read 5 ns after the strobe
 set lo = 0.12
 set hi = 0.18
 repeat 12
@@ -152,7 +145,8 @@ end
 let x = 1e3*(0.5*($lo + $hi) - 0.15)
 set thr_err_mv = "$&x"
 
-* ---- 3. select path: SEL high, CIP - CIN = 10 mV, STBC ----
+* ---- CALIBRATION PATH
+* SEL high, CIP - CIN = 10 mV, STBC to Q at 50 %
 alterparam vin = 0.16
 alterparam vcal = 0.01
 alterparam selv = 1

@@ -1,65 +1,4 @@
-* loop bench: the OTA in the x2 feedback loop of the real stage, held in its phases: differential and
-* common-mode loop gain in the amplification phase (phi2) by Tian's double injection, A0, and the
-* common-mode loop of the reset phase (phi1, design review O5).
-*
-* Circuit: the IP's own blocks, wired as ip/stage.spice wires them, inside the bench subcircuit
-* `held` (one copy held in phi2, one in phi1): bias, inmux (normal mode), sampnet (bootstrapped
-* plate-a switches), both trims (code 16, half-step off; side m on SMP SMZ SMN, side p on SPP SPZ
-* SPN), ota, cmfb, the preamp (disabled, EN low: its input switches' junctions on RESP/RESN), the
-* ladder and both comparators (strobes low) on SINP/SINN, and the next stage as benches/fixture.spice's
-* `nextstage` presents it (1 pF a side through its P2E gate). Wire loads: ip/wires.spice itself,
-* included inside `held` (the block instances and nets carry the stage's names, so every line of
-* it lands where it does in the stage; the wire loads of the phase, select and control nets sit on
-* nets the bench holds). Not instantiated: clkgen and declogic, whose outputs the bench holds
-* through 50 ohm (phases) and 100 ohm (selects, controls): P1E P1 P1EB' P1B' (phi1) or P2E P2 (phi2);
-* D = 0: SMZ = SPZ = P2, the other selects low; T4 high, T3..T0 and HS low.
-*
-* Loop gain: two AC runs, (a) series voltage injection Vt = 1, (b) shunt current injection It = 1, at
-* the same break. Tv = -v(return)/v(forward) from (a); Ti = (1 - is)/is from (b), is = the part of the
-* injected current that enters the forward side; T = (Tv*Ti - 1)/(Tv + Ti + 2) (Middlebrook's
-* double injection, as in Tian's method).
-* - differential (pm_deg, ugf_mhz): breaks between the OTA's input pins and the network's XP, XM,
-*   injected in antiphase; the wire load of XP, XM (10 fF) stays on the network side.
-* - common mode (cm_pm_deg, cm_ugf_mhz): all of the CM loop passes through VCMFB, so the break is
-*   between cmfb's VCMFB and the OTA's VCMFB pin, injected in the same runs (the circuit is
-*   symmetric: the differential injection excites no CM and the CM one no differential).
-* - a0_db: the OTA's own Vod/Vid at 10 Hz from run (a), at the loop's phi2 operating point.
-* - phi1 copy (cm_lg_reset_db): RESP, RESN, XM, XP reset to VCM by sampnet, cmfb in phi1, the next
-*   stage's gate open; break at VCMFB as above; the largest |T| over frequency, in dB.
-* Run (signoff sim, schematic): tt: pm 85.1 deg, ugf 47.8 MHz, cm pm 90.2 deg, cm ugf 26.8 MHz, A0 96.9 dB,
-*   phi1 CM loop gain -12.6 dB; ss_hot: 86.2 / 39.1 / 90.9 / 23.3 / 95.1 / -9.3; ff_cold: 84.5 / 59.0 /
-*   89.4 / 30.9 / 98.0 / -16.0 (same order).
-* The deck fails (quit 1) when the operating point is off (output CM, bootstrapped gate), a crossover
-* is not found or a figure is not finite.
-*
-* DC paths (bench aids; each acts only at DC or far below the crossovers):
-* - XM, XP each to their output through 1.07 Mohm of res_high_po (w=0.35 l=1070, body on the
-*   output): the charge that phi1 leaves on X has no DC path in a held phi2. A pole-zero pair in
-*   the feedback factor near 1/(2 pi 1.07 Mohm 0.5 pF) ~ 0.3 MHz, two decades below the crossover;
-*   the resistor's ~18 fF poly-to-body parasitic lies across C1 (3.7 % of it), not on X.
-* - VCMFB: in clocked operation the refreshed CS sets VCMFB - VBCM = Vocm - VCM; the bench's ideal
-*   controlled source ECM puts that level on VCMFB through 1.07 Mohm (pole ~0.6 MHz against a CM
-*   crossover near 30 MHz). No kit device serves: the level needs a difference of node voltages.
-*   (A diode-connected minimum LVT nfet at Vgs = 0 was tried first: its 10-100 Gohm lost to the
-*   switches' leakage and left the output CM 172 mV low.)
-* - Bootstrapped gates (xsamp.g1/t1, g3, g11, g33; t = g through the on mpg): in a held phi2 the
-*   boosted node floats (Cbt, gates, reverse-biased wells), so an operating point alone does not give
-*   the on state (a DC path on t instead of g let the operating point settle at ss_cold with mpt on,
-*   t at VDD and the switch off: 128 kohm). Its level comes from a short transient in this deck:
-*   `bootcopy`, a sampnet clocked for one period with XM, XP at VCM, gives Vt = v(t1) - v(XM) late in
-*   phi2 (tt 1.571 V, ss_cold 1.514, ss_hot 1.507, ff_cold 1.629, ff_hot 1.620 in the first cut's
-*   runs). Each boosted gate g then gets that charge from 1.07 Mohm of res_high_po (w=0.35 l=1070,
-*   body on its far end) to a bench node at v(X) + Vt (ideal controlled source EBM/EBP, one a side).
-*   The far end follows X as the boosted node does, so no AC current flows in the resistor and it
-*   adds no pole near the crossover (nor anywhere: its ~18 fF parasitic also sits between two nodes
-*   that move together); a resistor to a fixed level would instead hang its parasitic, in series with
-*   Cbt, on X. Checked (scratch deck, sampnet alone, 10 uA into plate a1 with XM at 0.9 V): held
-*   R_on 144.3 / 172.5 / 240.3 / 117.1 / 195.1 ohm against clocked (late in phi2) 144.5 / 172.6 /
-*   240.2 / 117.2 / 194.1 ohm at ss_cold / tt / ss_hot / ff_cold / ff_hot; benches/switch.sp's
-*   figure for this switch is 138-150 ohm at ss_cold (0.6-1.2 V).
-* - Trim bridge nodes xtrimm.y, xtrimp.y: reset to VCM in phi1, floating in a held phi2 (with D = 0
-*   every unit stays at VCM, so y stays at VCM): 5.3 Mohm of res_high_po to VCM, body on VCM, pole
-*   ~1/(2 pi 5.3 Mohm 0.4 pF) ~ 75 kHz; y couples to X only through the 5.45 fF bridge.
+* loop bench: the OTA in the x2 loop of the stage, held in each phase
 
 .include ../ip/ota.spice
 .include ../ip/cmfb.spice
@@ -72,8 +11,8 @@
 .include ../ip/refladder.spice
 .include fixture.spice
 
-* core_open: the core's blocks as ip/core.spice wires them, with the OTA's inputs (VIP, VIM) and
-* its common-mode control (VCMFBO) on ports of their own, where the bench opens the loops
+* ---- CORE WITH OPEN LOOPS
+* the OTA's inputs and its VCMFB pin on ports of their own
 .subckt core_open VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
 + SMP SMZ SMN SPP SPZ SPN IB PRE VIP VIM VCMFBO VCMFB VBCM
 xsamp VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
@@ -81,14 +20,12 @@ xsamp VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
 xota  VDD VSS VIP VIM RESP RESN VCMFBO VBCM IB ota
 xcmfb RESP RESN VCM VBCM VCMFB P1 P1B P2 P2B VDD VSS PRE cmfb
 .ends core_open
-* ------------------------------------------------------------------------------------------------
-* held: the stage's analog core held in one phase (ph1 = 1: phi1, ph1 = 0: phi2), with its own
-* supply, common-mode, reference and input sources (so that two copies do not couple through them).
-* Ports: VSS, the OTA's input pins VIP VIM, the network's XP XM, the OTA's VCMFB pin VCMFBO, cmfb's
-* VCMFB, the outputs RESP RESN, VT (the bootstrapped gate-source level, a bench source) and the
-* signal input INP INN (driven by the deck through 100 ohm).
+
+* ---- HELD STAGE
+* The stage's analog blocks held in one phase (ph1 = 1 for phi1), with sources of their own so that
+* two copies do not couple through them. clkgen and declogic are left out and their outputs held.
 .subckt held VSS VIP VIM XP XM VCMFBO VCMFB RESP RESN VT INP INN params: ph1=0
-* supply and levels (bench), through a real source impedance
+* supply and levels
 vdd   VDD  VSS {vdd}
 vcms  vcms VSS {vcm}
 rcm   vcms VCM 100
@@ -149,24 +86,33 @@ xnext  VDD VSS RESP RESN VCM P2E nextstage
 .include ../ip/wires.spice
 .include ../ip/core_wires.spice
 
-* DC paths (see the header)
+* ---- DC PATHS
+* Each acts only at DC or far below the crossovers.
+* X to its output, 1.07 Mohm: the charge phi1 leaves on X has no other DC path in a held phi2.
+* The pole-zero pair near 0.3 MHz lies two decades below the crossover.
 xdm   XM RESP RESP sky130_fd_pr__res_high_po w=0.35 l=1070
 xdp   XP RESN RESN sky130_fd_pr__res_high_po w=0.35 l=1070
+* VCMFB: the level that the refreshed CS holds in clocked operation, VCMFB - VBCM = Vocm - VCM,
+* through 1.07 Mohm. No kit device serves, because the level is a difference of node voltages.
 ecm   ecm VSS vol='v(VBCM)+0.5*(v(RESP)+v(RESN))-v(VCM)'
 xdc   ecm VCMFB VSS sky130_fd_pr__res_high_po w=0.35 l=1070
+* bootstrapped gates: the boosted node floats in a held phi2, so each gate gets the clocked level,
+* v(X) + VT, through 1.07 Mohm. The far end follows X as the boosted node does, so the resistor
+* adds no pole. The path goes to g and not to t, because on t the operating point settled at
+* ss_cold with the switch off.
 ebm   btm VSS vol='v(XM)+v(VT)'
 ebp   btp VSS vol='v(XP)+v(VT)'
 xdg1  xcore.xsamp.g1  btm btm sky130_fd_pr__res_high_po w=0.35 l=1070
 xdg33 xcore.xsamp.g33 btm btm sky130_fd_pr__res_high_po w=0.35 l=1070
 xdg3  xcore.xsamp.g3  btp btp sky130_fd_pr__res_high_po w=0.35 l=1070
 xdg11 xcore.xsamp.g11 btp btp sky130_fd_pr__res_high_po w=0.35 l=1070
+* trim bridge nodes, floating in a held phi2: 5.3 Mohm to VCM, pole ~75 kHz
 xdym  xtrimm.y  VCM VCM sky130_fd_pr__res_high_po w=0.35 l=5500
 xdyp  xtrimp.y  VCM VCM sky130_fd_pr__res_high_po w=0.35 l=5500
 .ends held
 
-* bootcopy: a sampnet clocked for one period (phi1 0-100 ns, P1E falls at 100 ns, P1 at 100.5 ns,
-* P2 high 102-198 ns; phases through 50 ohm with 200 ps edges), X, outputs and inputs at VCM through
-* 100 ohm: the bootstrapped gates' level in phi2 for the held copies.
+* ---- BOOTSTRAP COPY
+* a sampnet clocked for one period, X and outputs at VCM: the boosted gate level late in phi2
 .subckt bootcopy VSS XM T1
 vdd   VDD  VSS {vdd}
 vcms  vcms VSS {vcm}
@@ -196,11 +142,11 @@ rp2b  p2bs  P2B  50
 rsz   p2s   SZ   100
 xsamp VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
 + VSS SZ VSS VSS SZ VSS sampnet
-* T1: the boosted node of C1's plate-a switch, probed through a 0 V source's node
+* T1: C1's boosted node, through a 0 V source
 vt1   T1 xsamp.t1 0
 .ends bootcopy
-* ------------------------------------------------------------------------------------------------
 
+* ---- BENCH
 * bootstrapped gate-source level, set from bootcopy's transient before the AC runs
 VT    vt 0 1.55
 * signal inputs at VCM through 100 ohm (one pair a copy)
@@ -211,9 +157,12 @@ VIN1  in1s 0 {vcm}
 RIP1  in1s inp1 100
 RIN1  in1s inn1 100
 
-* ================= phi2 copy =================
+* ---- PHI2 COPY
 XH2   0 vip vim xp xm ncmo ncmc resp resn vt inp2 inn2 held ph1=0
 * Tian injections: forward = OTA pin, return = network node
+* The differential break sits at the OTA pins, injected in antiphase, so XP and XM keep their wire
+* load. The CM break at VCMFB is injected in the same runs: the circuit is symmetric, so neither
+* injection excites the other mode.
 VTP   vip xp dc 0 ac 0
 VTM   vim xm dc 0 ac 0
 ITP   0 xp dc 0 ac 0
@@ -221,14 +170,14 @@ ITM   0 xm dc 0 ac 0
 VTC   ncmo ncmc dc 0 ac 0
 ITC   0 ncmc dc 0 ac 0
 
-* ================= phi1 copy (reset) =================
+* ---- PHI1 COPY (RESET)
 XH1   0 vip1 vim1 xp1 xm1 ncmo1 ncmc1 resp1 resn1 vt inp1 inn1 held ph1=1
 VTP1  vip1 xp1 0
 VTM1  vim1 xm1 0
 VTC1  ncmo1 ncmc1 dc 0 ac 0
 ITC1  0 ncmc1 dc 0 ac 0
 
-* ================= clocked copy for the bootstrap level =================
+* ---- CLOCKED COPY FOR THE BOOTSTRAP LEVEL
 XBC   0 bcxm bct1 bootcopy
 
 .control
@@ -281,6 +230,7 @@ alter itm acphase = 180
 alter itc acmag = 1
 alter itc1 acmag = 1
 ac dec 20 1 10g
+* T = (Tv Ti - 1) / (Tv + Ti + 2), Middlebrook's double injection
 * differential loop
 let tvd = -ac1.axd/ac1.aid
 let isd = -(i(vtp)-i(vtm))/2
@@ -335,6 +285,7 @@ let cm_pm_deg = 180 + phc
 let ugf_mhz = ugf/1e6
 let cm_ugf_mhz = ugfc/1e6
 let a0_db = 20*log10(a0)
+* phi1 CM loop: the largest |T| over frequency
 let cm_lg_reset_db = vecmax(trd)
 let fig = vector(6)
 let fig[0] = pm_deg

@@ -1,8 +1,4 @@
 micresidue loop_core bench: the x2 loop on the drawn core's extraction
-* The core comes from its extraction, with the OTA's input gates (VIM, VIP) and its common-mode
-* control gates (VCMFBO) moved to ports of their own by benches/loop_core.py, so that the loop
-* can be opened where the schematic loop bench (benches/loop.sp) opens it. Everything else is as
-* in that bench, whose notes hold the injections, the DC paths and the held phases.
 
 .include ../ip/bias.spice
 .include ../ip/sampnet.spice
@@ -13,14 +9,11 @@ micresidue loop_core bench: the x2 loop on the drawn core's extraction
 .include ../ip/refladder.spice
 .include fixture.spice
 
-* ------------------------------------------------------------------------------------------------
-* held: the stage's analog core held in one phase (ph1 = 1: phi1, ph1 = 0: phi2), with its own
-* supply, common-mode, reference and input sources (so that two copies do not couple through them).
-* Ports: VSS, the OTA's input pins VIP VIM, the network's XP XM, the OTA's VCMFB pin VCMFBO, cmfb's
-* VCMFB, the outputs RESP RESN, VT (the bootstrapped gate-source level, a bench source) and the
-* signal input INP INN (driven by the deck through 100 ohm).
+* ---- HELD STAGE
+* The stage's analog blocks held in one phase (ph1 = 1 for phi1), with sources of their own so that
+* two copies do not couple through them. clkgen and declogic are left out and their outputs held.
 .subckt held VSS VIP VIM XP XM VCMFBO VCMFB RESP RESN VT INP INN params: ph1=0
-* supply and levels (bench), through a real source impedance
+* supply and levels
 vdd   VDD  VSS {vdd}
 vcms  vcms VSS {vcm}
 rcm   vcms VCM 100
@@ -69,6 +62,7 @@ rstbc VSS  STBC 100
 * the stage's blocks, as ip/stage.spice wires them (OTA inputs on VIP/VIM for the break)
 xbias  VDD VSS IBOTA IBPRE bias
 xmux   VDD VSS INP INN REFP REFN VCM SINP SINN MS MR inmux
+* core_loop: the core's extraction, its OTA input and VCMFB gates moved to ports by loop_core.py
 xcore  VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
 + SMP SMZ SMN SPP SPZ SPN IBOTA PRE VIM VIP VCMFBO VCMFB VBCM core_loop
 xtrimm VDD VSS XM REFP REFN VCM P1 P1B SMP SMZ SMN T4 T3 T2 T1 T0 HS trim
@@ -80,24 +74,33 @@ xpre   VDD VSS RESP RESN PVOP PVON VCM PAZ PEN P2E P2 IBPRE preamp
 xnext  VDD VSS RESP RESN VCM P2E nextstage
 .include ../ip/wires.spice
 
-* DC paths (see the header)
+* ---- DC PATHS
+* Each acts only at DC or far below the crossovers.
+* X to its output, 1.07 Mohm: the charge phi1 leaves on X has no other DC path in a held phi2.
+* The pole-zero pair near 0.3 MHz lies two decades below the crossover.
 xdm   XM RESP RESP sky130_fd_pr__res_high_po w=0.35 l=1070
 xdp   XP RESN RESN sky130_fd_pr__res_high_po w=0.35 l=1070
+* VCMFB: the level that the refreshed CS holds in clocked operation, VCMFB - VBCM = Vocm - VCM,
+* through 1.07 Mohm. No kit device serves, because the level is a difference of node voltages.
 ecm   ecm VSS vol='v(VBCM)+0.5*(v(RESP)+v(RESN))-v(VCM)'
 xdc   ecm VCMFB VSS sky130_fd_pr__res_high_po w=0.35 l=1070
+* bootstrapped gates: the boosted node floats in a held phi2, so each gate gets the clocked level,
+* v(X) + VT, through 1.07 Mohm. The far end follows X as the boosted node does, so the resistor
+* adds no pole. The path goes to g and not to t, because on t the operating point settled at
+* ss_cold with the switch off.
 ebm   btm VSS vol='v(XM)+v(VT)'
 ebp   btp VSS vol='v(XP)+v(VT)'
 xdg1  xcore.xsamp_g1  btm btm sky130_fd_pr__res_high_po w=0.35 l=1070
 xdg33 xcore.xsamp_g33 btm btm sky130_fd_pr__res_high_po w=0.35 l=1070
 xdg3  xcore.xsamp_g3  btp btp sky130_fd_pr__res_high_po w=0.35 l=1070
 xdg11 xcore.xsamp_g11 btp btp sky130_fd_pr__res_high_po w=0.35 l=1070
+* trim bridge nodes, floating in a held phi2: 5.3 Mohm to VCM, pole ~75 kHz
 xdym  xtrimm.y  VCM VCM sky130_fd_pr__res_high_po w=0.35 l=5500
 xdyp  xtrimp.y  VCM VCM sky130_fd_pr__res_high_po w=0.35 l=5500
 .ends held
 
-* bootcopy: a sampnet clocked for one period (phi1 0-100 ns, P1E falls at 100 ns, P1 at 100.5 ns,
-* P2 high 102-198 ns; phases through 50 ohm with 200 ps edges), X, outputs and inputs at VCM through
-* 100 ohm: the bootstrapped gates' level in phi2 for the held copies.
+* ---- BOOTSTRAP COPY
+* a sampnet clocked for one period, X and outputs at VCM: the boosted gate level late in phi2
 .subckt bootcopy VSS XM T1
 vdd   VDD  VSS {vdd}
 vcms  vcms VSS {vcm}
@@ -127,11 +130,11 @@ rp2b  p2bs  P2B  50
 rsz   p2s   SZ   100
 xsamp VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
 + VSS SZ VSS VSS SZ VSS sampnet
-* T1: the boosted node of C1's plate-a switch, probed through a 0 V source's node
+* T1: C1's boosted node, through a 0 V source
 vt1   T1 xsamp.t1 0
 .ends bootcopy
-* ------------------------------------------------------------------------------------------------
 
+* ---- BENCH
 * bootstrapped gate-source level, set from bootcopy's transient before the AC runs
 VT    vt 0 1.55
 * signal inputs at VCM through 100 ohm (one pair a copy)
@@ -142,9 +145,12 @@ VIN1  in1s 0 {vcm}
 RIP1  in1s inp1 100
 RIN1  in1s inn1 100
 
-* ================= phi2 copy =================
+* ---- PHI2 COPY
 XH2   0 vip vim xp xm ncmo ncmc resp resn vt inp2 inn2 held ph1=0
 * Tian injections: forward = OTA pin, return = network node
+* The differential break sits at the OTA pins, injected in antiphase, so XP and XM keep their wire
+* load. The CM break at VCMFB is injected in the same runs: the circuit is symmetric, so neither
+* injection excites the other mode.
 VTP   vip xp dc 0 ac 0
 VTM   vim xm dc 0 ac 0
 ITP   0 xp dc 0 ac 0
@@ -152,14 +158,14 @@ ITM   0 xm dc 0 ac 0
 VTC   ncmo ncmc dc 0 ac 0
 ITC   0 ncmc dc 0 ac 0
 
-* ================= phi1 copy (reset) =================
+* ---- PHI1 COPY (RESET)
 XH1   0 vip1 vim1 xp1 xm1 ncmo1 ncmc1 resp1 resn1 vt inp1 inn1 held ph1=1
 VTP1  vip1 xp1 0
 VTM1  vim1 xm1 0
 VTC1  ncmo1 ncmc1 dc 0 ac 0
 ITC1  0 ncmc1 dc 0 ac 0
 
-* ================= clocked copy for the bootstrap level =================
+* ---- CLOCKED COPY FOR THE BOOTSTRAP LEVEL
 XBC   0 bcxm bct1 bootcopy
 
 .control
@@ -212,6 +218,7 @@ alter itm acphase = 180
 alter itc acmag = 1
 alter itc1 acmag = 1
 ac dec 20 1 10g
+* T = (Tv Ti - 1) / (Tv + Ti + 2), Middlebrook's double injection
 * differential loop
 let tvd = -ac1.axd/ac1.aid
 let isd = -(i(vtp)-i(vtm))/2
@@ -266,6 +273,7 @@ let cm_pm_deg = 180 + phc
 let ugf_mhz = ugf/1e6
 let cm_ugf_mhz = ugfc/1e6
 let a0_db = 20*log10(a0)
+* phi1 CM loop: the largest |T| over frequency
 let cm_lg_reset_db = vecmax(trd)
 let fig = vector(6)
 let fig[0] = pm_deg

@@ -1,42 +1,4 @@
-* noise bench: input-referred noise of the micresidue stage, an ESTIMATE from .noise on the stage held
-* in each phase (ngspice has no periodic noise analysis, and its devices are silent in transient).
-*
-* Circuit: the IP's own blocks held in one phase, with the wire loads of ip/wires.spice, exactly as in
-* benches/loop.sp (bench subcircuit `held`, repeated here; the same DC paths and bootstrap level,
-* see loop.sp's header), but with no loop break: the OTA's input pins are XP, XM.
-*
-* phi1 (CLK high: sampling; P1E, P1 high, P2 low): the noise voltage across each sampling capacitor,
-*   v(a, b) of C1, C3, C11, C33 (xsamp.a1/b1 ...), from the phi1 switches, the input mux and the
-*   bench's 100 ohm sources, integrated from 1 kHz to 100 GHz (the RC poles of the phi1 paths lie near
-*   0.1-1 GHz; below 1 kHz the flat floor adds nothing): v_Ck rms. P1E's fall freezes this voltage on
-*   each capacitor; the residue carries the sum of the four charges, here taken as uncorrelated
-*   (the shared input-mux and source noise, which correlates C1 with C3, is counted as if it were
-*   not), referred to the input by the x2 gain: vn_phi1_in = sqrt(v_C1^2 + v_C3^2 + v_C11^2 + v_C33^2) / 2.
-* phi2 (amplification; P2E, P2 high, D = 0, trim code 16): the output noise v(RESP, RESN) from the
-*   OTA and its boosters, the CMFB, the phi2 switches, the trims, the bias and the next stage's
-*   sampling gate, integrated from 3 MHz to 10 GHz (the next stage samples through a gate of about
-*   0.25 ns into 1 pF: its band ends well below 10 GHz), referred to the input by G = 2:
-*   vn_phi2_in = vn_out / 2. The integral starts at 3 MHz, ten times above the DC paths' poles
-*   (X to output 1.07 Mohm across C1: ~0.3 MHz; VCMFB: ~0.6 MHz; the trim bridge nodes ~75 kHz), where
-*   the held circuit's noise transfer is the clocked one's to about 1 %. That drops the stage's noise
-*   below 3 MHz: about 3/(pi/2 x 48 MHz) ~ 4 % of the thermal power (the closed loop's noise band
-*   ends near the 48 MHz crossover, loop bench at tt), and the flicker noise below 3 MHz, which in
-*   clocked operation lands on the residue as a slowly moving offset. The deck prints, as an info
-*   line, the stage's part from 100 kHz to 3 MHz (there the DC paths still shape it) for scale.
-* Bench parts removed from both figures: the DC-path resistors (xdm, xdp, xdc, xdg*, xdym, xdyp) are
-*   real noisy res_high_po in .noise, so their integrated contributions are subtracted in power
-*   (the controlled sources are noiseless). The bench's source resistances stay in: they stand for
-*   the drivers of VCM, REFP, REFN, the input and the phases.
-* vn_in_uv = sqrt(vn_phi1_in^2 + vn_phi2_in^2) in uV rms (row noise: at most 200 uV at 85 C). Also
-*   printed: vn_phi1_uv, vn_phi2_uv (input-referred, uV rms). All three are .noise ESTIMATES.
-* Tool checks: the kit's poly resistors make noise in .noise here (the deck fails if the OTA's
-*   reference resistor xota.xrb1a or the DC path xdm contributes none); no nfet_g5v0d10v5 is used
-*   anywhere in the stage (whose fully-on state the kit gives negative thermal noise); KLU is not
-*   selected (it breaks .noise).
-* Run (signoff sim, schematic, 85 C): tt: vn_phi1 89.5, vn_phi2 137.9, vn_in 164.4 uV; ss_hot: 83.1,
-*   136.0, 159.4 uV; ff_hot: 95.9, 142.6, 171.8 uV. The dropped band's info line (100 kHz-3 MHz,
-*   input-referred) read 32-34 uV: with it the total would rise by about 3 uV.
-* The deck fails (quit 1) on a bad operating point or a figure that is not finite and positive.
+* noise bench: input-referred noise of the stage, estimated by .noise on each held phase
 
 .include ../ip/ota.spice
 .include ../ip/cmfb.spice
@@ -49,8 +11,8 @@
 .include ../ip/refladder.spice
 .include fixture.spice
 
-* core_open: the core's blocks as ip/core.spice wires them, with the OTA's inputs (VIP, VIM) and
-* its common-mode control (VCMFBO) on ports of their own, where the bench opens the loops
+* ---- CORE, OTA PINS ON PORTS
+* the OTA's inputs and its VCMFB pin on ports of their own
 .subckt core_open VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
 + SMP SMZ SMN SPP SPZ SPN IB PRE VIP VIM VCMFBO VCMFB VBCM
 xsamp VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
@@ -58,14 +20,12 @@ xsamp VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
 xota  VDD VSS VIP VIM RESP RESN VCMFBO VBCM IB ota
 xcmfb RESP RESN VCM VBCM VCMFB P1 P1B P2 P2B VDD VSS PRE cmfb
 .ends core_open
-* ------------------------------------------------------------------------------------------------
-* held: the stage's analog core held in one phase (ph1 = 1: phi1, ph1 = 0: phi2), with its own
-* supply, common-mode, reference and input sources (so that two copies do not couple through them).
-* Ports: VSS, the OTA's input pins VIP VIM, the network's XP XM, the OTA's VCMFB pin VCMFBO, cmfb's
-* VCMFB, the outputs RESP RESN, VT (the bootstrapped gate-source level, a bench source) and the
-* signal input INP INN (driven by the deck through 100 ohm).
+
+* ---- HELD STAGE
+* The stage's analog blocks held in one phase (ph1 = 1 for phi1), with sources of their own so that
+* two copies do not couple through them. clkgen and declogic are left out and their outputs held.
 .subckt held VSS VIP VIM XP XM VCMFBO VCMFB RESP RESN VT INP INN params: ph1=0
-* supply and levels (bench), through a real source impedance
+* supply and levels
 vdd   VDD  VSS {vdd}
 vcms  vcms VSS {vcm}
 rcm   vcms VCM 100
@@ -126,24 +86,33 @@ xnext  VDD VSS RESP RESN VCM P2E nextstage
 .include ../ip/wires.spice
 .include ../ip/core_wires.spice
 
-* DC paths (see the header)
+* ---- DC PATHS
+* Each acts only at DC or far below the crossovers.
+* X to its output, 1.07 Mohm: the charge phi1 leaves on X has no other DC path in a held phi2.
+* The pole-zero pair near 0.3 MHz lies two decades below the crossover.
 xdm   XM RESP RESP sky130_fd_pr__res_high_po w=0.35 l=1070
 xdp   XP RESN RESN sky130_fd_pr__res_high_po w=0.35 l=1070
+* VCMFB: the level that the refreshed CS holds in clocked operation, VCMFB - VBCM = Vocm - VCM,
+* through 1.07 Mohm. No kit device serves, because the level is a difference of node voltages.
 ecm   ecm VSS vol='v(VBCM)+0.5*(v(RESP)+v(RESN))-v(VCM)'
 xdc   ecm VCMFB VSS sky130_fd_pr__res_high_po w=0.35 l=1070
+* bootstrapped gates: the boosted node floats in a held phi2, so each gate gets the clocked level,
+* v(X) + VT, through 1.07 Mohm. The far end follows X as the boosted node does, so the resistor
+* adds no pole. The path goes to g and not to t, because on t the operating point settled at
+* ss_cold with the switch off.
 ebm   btm VSS vol='v(XM)+v(VT)'
 ebp   btp VSS vol='v(XP)+v(VT)'
 xdg1  xcore.xsamp.g1  btm btm sky130_fd_pr__res_high_po w=0.35 l=1070
 xdg33 xcore.xsamp.g33 btm btm sky130_fd_pr__res_high_po w=0.35 l=1070
 xdg3  xcore.xsamp.g3  btp btp sky130_fd_pr__res_high_po w=0.35 l=1070
 xdg11 xcore.xsamp.g11 btp btp sky130_fd_pr__res_high_po w=0.35 l=1070
+* trim bridge nodes, floating in a held phi2: 5.3 Mohm to VCM, pole ~75 kHz
 xdym  xtrimm.y  VCM VCM sky130_fd_pr__res_high_po w=0.35 l=5500
 xdyp  xtrimp.y  VCM VCM sky130_fd_pr__res_high_po w=0.35 l=5500
 .ends held
 
-* bootcopy: a sampnet clocked for one period (phi1 0-100 ns, P1E falls at 100 ns, P1 at 100.5 ns,
-* P2 high 102-198 ns; phases through 50 ohm with 200 ps edges), X, outputs and inputs at VCM through
-* 100 ohm: the bootstrapped gates' level in phi2 for the held copies.
+* ---- BOOTSTRAP COPY
+* a sampnet clocked for one period, X and outputs at VCM: the boosted gate level late in phi2
 .subckt bootcopy VSS XM T1
 vdd   VDD  VSS {vdd}
 vcms  vcms VSS {vcm}
@@ -173,11 +142,11 @@ rp2b  p2bs  P2B  50
 rsz   p2s   SZ   100
 xsamp VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
 + VSS SZ VSS VSS SZ VSS sampnet
-* T1: the boosted node of C1's plate-a switch, probed through a 0 V source's node
+* T1: C1's boosted node, through a 0 V source
 vt1   T1 xsamp.t1 0
 .ends bootcopy
-* ------------------------------------------------------------------------------------------------
 
+* ---- BENCH
 * bootstrapped gate-source level, set from bootcopy's transient before the noise runs
 VT    vt 0 1.55
 * signal inputs at VCM through 100 ohm (one pair a copy); VIN1/VIN2 are .noise's nominal inputs
@@ -190,13 +159,14 @@ RIP1  in1p inp1 100
 VIN1N in1n 0 {vcm}
 RIN1  in1n inn1 100
 
-* phi2 copy (amplification) and phi1 copy (sampling), no break
+* phi2 copy (amplification) and phi1 copy (sampling), loops closed
 XH2   0 xp2 xm2 xp2 xm2 cm2 cm2 resp2 resn2 vt inp2 inn2 held ph1=0
 XH1   0 xp1 xm1 xp1 xm1 cm1 cm1 resp1 resn1 vt inp1 inn1 held ph1=1
 * clocked copy for the bootstrap level
 XBC   0 bcxm bct1 bootcopy
 
 .control
+* KLU is left out: it breaks .noise.
 set num_threads=1
 * bootstrap level: late in phi2 of the clocked copy (last point, 196 ns)
 tran 0.1n 196n
@@ -218,8 +188,13 @@ if ( abs(ocm_mv) > 20 | abs(od_mv) > 20 | abs(dvgs_mv) > 20 )
   quit 1
 end
 
-* ---- phi1: noise across each sampling capacitor, 1 kHz to 100 GHz
-* (numbers carried between analyses in shell variables: each analysis makes a new plot)
+* ---- PHI1 SAMPLED NOISE
+* P1E's fall freezes the noise across each sampling capacitor. The four are summed as if
+* uncorrelated, although the shared mux and source noise correlates C1 with C3, and referred to the
+* input by the gain of 2.
+* across each capacitor, 1 kHz to 100 GHz
+* The DC-path resistors are bench parts, so their noise is taken out in power.
+* numbers carried between analyses in shell variables: each analysis makes a new plot
 set p1sum = "0"
 foreach c 1 3 11 33
   noise v(xh1.xcore.xsamp.a$c, xh1.xcore.xsamp.b$c) vin1 dec 10 1k 100g 1
@@ -245,7 +220,11 @@ foreach c 1 3 11 33
   set p1sum = "$&ps"
 end
 
-* ---- phi2: output noise, 3 MHz to 10 GHz (the figure), then 100 kHz to 3 MHz (info only)
+* ---- PHI2 OUTPUT NOISE
+* The band starts at 3 MHz, ten times above the DC paths' poles, where the held circuit's noise
+* transfer is the clocked one's. Below it lie a few percent of the thermal power and the flicker
+* noise, which in clocked operation is a slowly moving offset. An info line prints that band.
+* 3 MHz to 10 GHz, the figure
 noise v(resp2, resn2) vin2 dec 20 3meg 10g 1
 let aid2 = 0
 let aid2 = aid2 + onoise_total_r.xh2.xdm.rbody^2 + onoise_total_r.xh2.xdm.rhead^2
@@ -257,6 +236,7 @@ let aid2 = aid2 + onoise_total_r.xh2.xdg11.rbody^2 + onoise_total_r.xh2.xdg11.rh
 let aid2 = aid2 + onoise_total_r.xh2.xdg33.rbody^2 + onoise_total_r.xh2.xdg33.rhead^2
 let aid2 = aid2 + onoise_total_r.xh2.xdym.rbody^2 + onoise_total_r.xh2.xdym.rhead^2
 let aid2 = aid2 + onoise_total_r.xh2.xdyp.rbody^2 + onoise_total_r.xh2.xdyp.rhead^2
+* the kit's poly resistors must make noise in .noise
 let rpaid = onoise_total_r.xh2.xdm.rbody
 let ra_nv = rpaid*1e9
 let rpoly = onoise_total_r.xh2.xcore.xota.xrb1a.rbody
@@ -275,6 +255,7 @@ let aid_uv = sqrt(aid2)*1e6
 let tot_uv = onoise_total*1e6
 echo "info: phi2 output noise $&tot_uv uV rms, of which the DC paths (removed) $&aid_uv uV"
 set p2sum = "$&o2"
+* 100 kHz to 3 MHz, info only
 noise v(resp2, resn2) vin2 dec 20 100k 3meg 1
 let aid2 = 0
 let aid2 = aid2 + onoise_total_r.xh2.xdm.rbody^2 + onoise_total_r.xh2.xdm.rhead^2

@@ -1,27 +1,16 @@
 * ota bench: gm, A0 at +-0.35 V a side, supply current, VBCM of the gain-boosted OTA with its cmfb
-*
-* DUT X1: ota + cmfb held in its phi2 state (P2 high, P1 low, PRE low), fed by the real bias block
-* (IBOTA), outputs loaded by the next stage's 1 pF cap_mim_m3_1 a side through an on LVT switch.
-* The held SC CMFB has no DC path of its own (capacitors only): the DC charge its refreshed CS holds
-* (VCMFB - VBCM = Vocm - VCM) is reproduced by the bench source ECM through XRCM (1 Mohm
-* res_high_po) into VCMFB; nothing else of the CM loop is ideal.
-* A0: DC sweep of the differential input Vid (bench sources through 100 ohm); Vod = VOP - VON;
-* A0 = dVod/dVid where Vod = +0.7 V and -0.7 V (+-0.35 V a side around the output CM), a0_db is
-* the smaller of the two (a0_mid_db at Vod = 0 is printed too).
-* gm: DUT X2 (own bias block), outputs held at VCM by 0 V bench sources: gm = d(I_VOP - I_VON)/dVid at
-* the balance point (= the input device gm folded to one output, the half-circuit gm).
-* i_ota_ua: X1's supply current at Vod = 0 (IB's 10 uA comes from the bias block, not counted);
-* vbcm_v, and cm_offset_mv = Vocm - VCM, the output CM error that VBCM's replica error makes.
 
 .include ../ip/ota.spice
 .include ../ip/cmfb.spice
 .include ../ip/bias.spice
 
+* ---- SOURCES
+* VDDO feeds X1 alone, so its supply current is read without the bias block
 VDD   vdd  0 {vdd}
 VDDO  vddo 0 {vdd}
 VCMS  vcms 0 {vcm}
 RCM   vcms vcm 100
-* clocks held in phi2 (through 100 ohm, digital levels)
+* clocks held in phi2 through 100 ohm
 VP2   p2s 0 {vdd}
 RP2   p2s p2 100
 VP2B  p2b 0 0
@@ -30,7 +19,7 @@ VP1B  p1bs 0 {vdd}
 RP1B  p1bs p1b 100
 VPRE  pre 0 0
 
-* bias block: IBOTA into X1's IB, IBPRE into a preamp-like NMOS diode (unit W=4 L=1)
+* bias block, IBPRE into a diode as the preamp presents it
 XB1   vdd 0 ib1 ibpre1 bias
 XDP1  ibpre1 ibpre1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -41,9 +30,11 @@ EIM   vims vcm vid 0 -0.5
 RIP   vips vip 100
 RIM   vims vim 100
 
+* ---- OTA WITH ITS CMFB, HELD IN PHI2
 X1    vddo 0 vip vim vop von vcmfb vbcm ib1 ota
 XC1   vop von vcm vbcm vcmfb p1 p1b p2 p2b vdd 0 pre cmfb
-* DC charge of the refreshed CS (bench), into VCMFB through 1 Mohm (pole ~1 MHz with ~0.2 pF)
+* The held CMFB has no DC path of its own, so ECM puts the level of the refreshed CS on VCMFB
+* through 1 Mohm, pole ~1 MHz.
 ECM   ncm 0 vol='v(vbcm)+0.5*(v(vop)+v(von))-v(vcm)'
 XRCM  ncm vcmfb 0 sky130_fd_pr__res_high_po w=0.35 l=1070
 * next stage: 1 pF cap_mim_m3_1 a side through an LVT transmission gate held on
@@ -54,7 +45,8 @@ XLNN  von p2 ln 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58
 XLNP  von p2b ln vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XLCN  ln vcm sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* gm instance: own bias, outputs held at VCM through 0 V ammeters
+* ---- GM COPY
+* own bias, outputs held at VCM through 0 V ammeters
 XB2   vdd 0 ib2 ibpre2 bias
 XDP2  ibpre2 ibpre2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X2    vdd 0 vip vim vop2 von2 vbcm2 vbcm2 ib2 ota
@@ -63,8 +55,9 @@ VON2  von2 vcm 0
 
 .control
 set num_threads=1
-* coarse sweep: find the input that puts Vod at -0.7, 0 and +0.7 V (the outputs rail beyond
-* about +-100 uV; each railed point costs gmin stepping, so the range stays narrow)
+* coarse sweep for Vod = -0.7, 0 and +0.7 V
+* The range stays narrow because the outputs rail beyond about 100 uV and every railed point costs
+* gmin stepping.
 dc vid -100u 100u 1u
 let vod = v(vop)-v(von)
 meas dc vneg when vod=-0.7 cross=1
@@ -97,6 +90,7 @@ echo "i_ota_ua = $&i_ota_ua"
 echo "vbcm_v = $&vbcm_v"
 echo "cm_offset_mv = $&cm_offset_mv"
 * fine sweep across the output range: 400 points
+* A0 = dVod/dVid at Vod = +-0.7 V, the smaller of the two
 let lo = vneg - 2u
 let hi = vpos + 2u
 let st = (hi-lo)/400

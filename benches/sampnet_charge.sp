@@ -1,20 +1,12 @@
-* sampnet_charge: end-of-phi1 charge error of sampnet, main against counterpart
-* sampnet with inmux and clkgen, clocked for three conversions (Vin = +0.25, -0.25, +0.25 V, D = 0).
-* In phi2 the bench holds XM and XP at VCM through 0 V sense sources and drives RESP, RESN to the ideal
-* residue (VCM +- Vin), so each side's sense source supplies exactly the charge by which that OTA
-* input would be off in the stage. From the last two conversions:
-*   charge_gain_err_pct  -(dQ(+0.25) - dQ(-0.25)) / C1 over the ideal residue step (1 V), in %, where
-*                        dQ = Q(XM) - Q(XP) from the end of phi1 to the end of phi2
-*   gate_pair_mv         worst |g1 - g11|, |g3 - g33| at the end of phi2 (main against counterpart)
-*   gate_boost_v         g1 - XM at the end of phi2
-* Inputs, VCM and references through 100 ohm, CLK through 50 ohm with 200 ps edges; the plates carry
-* the wire loads of ip/wires.spice, SINP and SINN two comparator input estimates each.
+* sampnet_charge bench: end-of-phi1 charge error of the sampling network, main against counterpart
 .include ../ip/sampnet.spice
 .include ../ip/inmux.spice
 .include ../ip/clkgen.spice
 
 .param tper=200n
 
+* ---- SOURCES
+* levels and inputs through 100 ohm, CLK through 50 ohm with 200 ps edges
 vdd vdd 0 {vdd}
 vcms vcms 0 {vcm}
 rvcm vcms vcm 100
@@ -25,13 +17,13 @@ rrn rns refn 100
 vclk clks 0 pulse({vdd} 0 {tper/2} 200p 200p {tper/2-0.2n} {tper})
 rclk clks clk 50
 
-* input: changes 1 ns after CLK rises
+* input +0.25, -0.25, +0.25 V, each 1 ns after CLK rises
 vip ips 0 pwl(0 {vcm+0.125} 201n {vcm+0.125} 202n {vcm-0.125} 401n {vcm-0.125} 402n {vcm+0.125})
 vin ins 0 pwl(0 {vcm-0.125} 201n {vcm-0.125} 202n {vcm+0.125} 401n {vcm+0.125} 402n {vcm-0.125})
 rip ips inp 100
 rin ins inn 100
 
-* ideal residue in phi2 (R = 2 Vin with D = 0), VCM in phi1; steps 0.5 ns after CLK falls
+* ideal residue in phi2 (R = 2 Vin with D = 0), VCM in phi1, steps 0.5 ns after CLK falls
 vrp rpsrc 0 pwl(0 {vcm} 100.5n {vcm} 101.5n {vcm+0.25} 200n {vcm+0.25} 201n {vcm}
 + 300.5n {vcm} 301.5n {vcm-0.25} 400n {vcm-0.25} 401n {vcm} 500.5n {vcm} 501.5n {vcm+0.25})
 vrn rnsrc 0 pwl(0 {vcm} 100.5n {vcm} 101.5n {vcm-0.25} 200n {vcm-0.25} 201n {vcm}
@@ -39,7 +31,9 @@ vrn rnsrc 0 pwl(0 {vcm} 100.5n {vcm} 101.5n {vcm-0.25} 200n {vcm-0.25} 201n {vcm
 rrsp rpsrc resp 100
 rrsn rnsrc resn 100
 
-* OTA inputs held at VCM; each sense current is integrated on 1 pF (bench instruments, 1 V = 1 pC)
+* OTA inputs held at VCM through 0 V sense sources
+* With the residue driven to its ideal value, each sense source supplies the charge by which that
+* OTA input would be off in the stage. Its current is integrated on 1 pF (1 V = 1 pC).
 vxm xm xmh 0
 vxp xp xph 0
 vxh xh 0 {vcm}
@@ -52,6 +46,7 @@ cqp qp 0 1p
 rqm qm 0 1e15
 rqp qp 0 1e15
 
+* ---- CLOCK, MUX AND NETWORK
 xclk vdd 0 clk p1e p1eb p1 p1b p2e p2eb p2 p2b stbs stbc clkgen
 xmux vdd 0 inp inn refp refn vcm sinp sinn 0 0 inmux
 * D = 0: both VCM selects follow P2 (declogic's gating), the others low
@@ -60,7 +55,7 @@ rspz p2 spz 100
 xsamp vdd 0 sinp sinn xm xp resp resn refp refn vcm p1e p1eb p1 p1b p2 p2b
 + 0 smz 0 0 spz 0 sampnet
 
-* wire loads as in ip/wires.spice
+* wire loads as the stage estimates them
 cw_a1 xsamp.a1 0 6f
 cw_a3 xsamp.a3 0 6f
 cw_a11 xsamp.a11 0 6f
@@ -75,6 +70,7 @@ cw_bsq1 xsamp.q1 0 12f
 cw_bsq3 xsamp.q3 0 12f
 cw_sinp sinp 0 20f
 cw_sinn sinn 0 20f
+* two StrongARM input pairs on each input
 xcp1 0 sinp 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcp2 0 sinp 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcn1 0 sinn 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -87,7 +83,7 @@ tran 0.1n 605n 0 0.1n
 linearize qm qp xm xsamp.g1 xsamp.g11 xsamp.g3 xsamp.g33
 
 * conversions 1 and 2: CLK falls at 300 and 500 ns, rises at 400 and 600 ns. Each charge runs
-* from 299 ns (steady phi1) to 399.5 ns (end of phi2), and 200 ns later; index = t / 0.1 ns
+* from 299 ns (steady phi1) to 399.5 ns (end of phi2), and 200 ns later. Index = t / 0.1 ns.
 let qd = vector(2)
 let k = 0
 while k < 2
@@ -97,10 +93,11 @@ while k < 2
   let k = k + 1
 end
 
-* the bench's sense current leaves the OTA input, so the residue error is -dQ / C1 (C1 from its
-* drawn size, 2 fF/um^2 over 15.81 um square); the ideal residue step is 1 V
+* The sense current leaves the OTA input, so the residue error is -dQ / C1 against the ideal 1 V
+* step, C1 from its drawn size.
 let c1 = 2e-15*15.81^2
 let charge_gain_err_pct = -(qd[1] - qd[0])*1e-12/c1/1.0*100
+* gate_pair_mv: worst main-to-counterpart gate difference at the end of phi2
 let ig = 5995
 let gate_pair_mv = abs(v(xsamp.g1)[ig] - v(xsamp.g11)[ig])*1000
 let g3d = abs(v(xsamp.g3)[ig] - v(xsamp.g33)[ig])*1000

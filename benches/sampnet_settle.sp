@@ -1,13 +1,9 @@
-* sampnet_settle: block check of inmux driving sampnet in phi1
-* Models, corner and supply come from the sign-off tool (signoff sim signoff/micresidue.toml BENCH).
-* The worst start: the previous phi2 left C1/C3 plate b on the residue nodes and C11/C33 plate b on
-* REFN/REFP, the mux was shorted (MS); at the CLK rising edge (10 ns) MS falls and the mux goes to the
-* inputs (break before make), P2 falls, P1E and P1 rise at 12 ns. INP/INN = VCM +- 150 mV through
-* 100 ohm. Figure: settle_err_pct = worst |held voltage - ideal| over the four capacitors, in % of
-* the 0.3 V held on C1, at P1E's fall (102 ns, 90 ns of phi1). Comparator inputs: two StrongARM input
-* pairs estimated as LVT NMOS gates (4 um / 0.5 um) on each of SINP and SINN.
+* sampnet_settle bench: the input mux settling the sampling network in phi1
 .include ../ip/sampnet.spice
 .include ../ip/inmux.spice
+
+* ---- SOURCES
+* levels and inputs through 100 ohm, VCM +- 150 mV on the inputs
 vdd vdd 0 {vdd}
 vcms vcms 0 {vcm}
 rvcm vcms vcm 100
@@ -26,6 +22,9 @@ rrs1 rs1 resp 100
 rrs2 rs2 resn 100
 rxm vcm xm 1k
 rxp vcm xp 1k
+* phases through 50 ohm with 200 ps edges
+* The worst start: the last phi2 left C1 and C3 on the residue and C11 and C33 on the references,
+* with the mux shorted. MS and P2 fall at 10 ns, and phi1 starts at 12 ns.
 vp1e p1es 0 pwl(0 0 12n 0 12.2n {vdd} 102n {vdd} 102.2n 0)
 vp1eb p1ebs 0 pwl(0 {vdd} 12n {vdd} 12.2n 0 102n 0 102.2n {vdd})
 vp1 p1s 0 pwl(0 0 12n 0 12.2n {vdd})
@@ -42,12 +41,16 @@ rp2b p2bs p2b 50
 rms mss ms 50
 rsel p2 smp 50
 rsel2 p2 spn 50
+
+* ---- NETWORK, MUX AND COMPARATOR INPUTS
 xs vdd 0 sinp sinn xm xp resp resn refp refn vcm p1e p1eb p1 p1b p2 p2b smp 0 0 0 0 spn sampnet
 xm vdd 0 inp inn refp refn vcm sinp sinn ms 0 inmux
+* two StrongARM input pairs on each input
 xcp1 0 sinp 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcp2 0 sinp 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcn1 0 sinn 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcn2 0 sinn 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 .control
 set num_threads=1
 save xs.a1 xs.b1 xs.a3 xs.b3 xs.a11 xs.b11 xs.a33 xs.b33 inp inn sinp sinn
@@ -60,6 +63,7 @@ let e[0] = abs(v(xs.b1)[n] - v(xs.a1)[n] - vi)
 let e[1] = abs(v(xs.b3)[n] - v(xs.a3)[n] + vi)
 let e[2] = abs(v(xs.b11)[n] - v(xs.a11)[n])
 let e[3] = abs(v(xs.b33)[n] - v(xs.a33)[n])
+* worst held error at P1E's fall, in % of the 0.3 V on C1
 let settle_err_pct = vecmax(e)/0.3*100
 echo "settle_err_pct = $&settle_err_pct"
 .endc

@@ -1,23 +1,19 @@
 * startup bench: the constant-gm bias alone with its loads, from a supply ramp
-*
-* VDD ramps from 0 to {vdd} in {tramp} (after 100 ns at 0), through 10 ohm of source impedance.
-* Loads: each output sources into an NMOS diode as the OTA and the preamp present them (nfet_01v8
-* W=4 L=1, the OTA's XMB0), through a 0 V ammeter.
-* iref_pct = IBOTA 2 us after the ramp ends, as % of its value at ramp end + 20 us (same transient;
-* the operating point is not used). The deck fails if a measure fails or the settled current is
-* below 1 uA (a bias stuck off would otherwise read about 100 %).
-* Row bias_startup: 98 <= iref_pct <= 102, every corner, tramp = 100n and 10u.
 
 .include ../ip/bias.spice
 
 .param tramp=10u
 .param t0=100n
 
+* ---- SUPPLY RAMP
+* 0 V for 100 ns, then a ramp over tramp through 10 ohm
 VSUP  vsup 0 pwl(0 0 {t0} 0 {t0+tramp} {vdd})
 RSUP  vsup vdd 10
 * the ramp's end time, read by the .control block
 VTE   te 0 {t0+tramp}
 
+* ---- BIAS AND LOADS
+* each output into an NMOS diode as the OTA presents it, through a 0 V ammeter
 XB    vdd 0 iota ipre bias
 VAO   iota dota 0
 XDO   dota dota 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -29,6 +25,7 @@ XDP   dpre dpre 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 .control
 set num_threads=1
 run
+* iref_pct: IBOTA 2 us after the ramp, against its value 20 us after it
 let tend = v(te)[0]
 let ta = tend + 2u
 let tb = tend + 20u
@@ -46,7 +43,7 @@ let ibpre_ua = ip20*1e6
 echo "iref_pct = $&iref_pct"
 echo "ibota_ua = $&ibota_ua"
 echo "ibpre_ua = $&ibpre_ua"
-* supply current of the bias alone (settled), less what it delivers to the two loads
+* settled supply current of the bias, its two outputs included
 meas tran isup find i(vsup) at=$&tb
 let ibias_total_ua = -isup*1e6
 echo "ibias_total_ua = $&ibias_total_ua"

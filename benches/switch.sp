@@ -1,25 +1,8 @@
-* switch bench: on-resistance and off-leakage of micresidue's switches (design review L1)
-* sampnet and inmux as drawn, driven by the bench: supplies and levels through 100 ohm, phases
-* through 50 ohm with 200 ps edges. A 10 uA test current is pushed into each measured plate
-* (xs.a1, xs.b1, xs.b11, xs.b33) and R = (V(plate) - V(far side)) / I, both sides probed, so the
-* bench's source resistance drops out. The far-side nodes are held by the bench (the OTA and the
-* references are not there), which is what an R_on figure needs.
-*   0-90 ns   phi1 (P1E, P1): INP = INN = 0.6 / 0.9 / 1.2 V; inmux input gates and the
-*             sampling gates (plate a on P1E, plate b on P1) conduct.
-*   92-190 ns phi2 (P2), SMP and SPN: XM = XP = RESP = RESN = 0.6 / 0.9 / 1.2 V; bootstrapped
-*             plate-a switch (a1-XM), plate-b gate (b1-RESP), REFP gate (b33), REFN gate (b11).
-*   191-225 ns phi2, SMZ and SPZ: the VCM reference gates (b33, b11).
-* Figures: ron_06_ohm, ron_09_ohm, ron_12_ohm = the worst of the two phi2-path switches (bootstrapped
-* plate-a NMOS, plate-b gate) at that voltage; then one figure per kind: ron_p2a_*, ron_p2b_*,
-* ron_in_* (inmux input gate), ron_sa_* (plate-a sampling gate), ron_sb_* (plate-b sampling gate),
-* ron_ref_06 (REFN gate at REFN), ron_ref_09 (VCM gate), ron_ref_12 (REFP gate at REFP).
-* The bootstrapped plate-a gate ends near VCM + 0.85 VDD, not X + 0.85 VDD, so at XM = 0.6 V its
-* gate-source voltage exceeds VDD here alone; in the stage X stays within 0.75 to 1.11 V in phi2.
-* ileak_pa: off-leakage into a plate-a node (held at VCM) through both of its off switches, the
-* far sides at 0.6 / 1.2 V (second sampnet, all phases low; the worse of two polarities).
+* switch bench: on-resistance and off-leakage of the sampling network's and input mux's switches
 .include ../ip/sampnet.spice
 .include ../ip/inmux.spice
 
+* ---- LEVELS THROUGH 100 OHM
 vdd vdd 0 {vdd}
 vcms vcms 0 {vcm}
 rvcm vcms vcm 100
@@ -28,7 +11,9 @@ rrp rps refp 100
 vrns rns 0 {vcm-vref/2}
 rrn rns refn 100
 
-* signal levels: inputs in phi1, OTA side in phi2
+* signal levels: inputs in phi1 (to 90 ns), OTA side in phi2 (from 92 ns)
+* At XM = 0.6 V the bootstrapped gate's Vgs exceeds VDD, here alone: in the stage X stays within
+* 0.75 to 1.11 V in phi2.
 vsig sigs 0 pwl(0 0.6 30n 0.6 31n 0.9 60n 0.9 61n 1.2 225n 1.2)
 rinp sigs inp 100
 rinn sigs inn 100
@@ -38,7 +23,9 @@ rxp xs_ xp 100
 rrsp xs_ resp 100
 rrsn xs_ resn 100
 
-* phases and selects (0 / VDD, 200 ps edges, 50 ohm)
+* ---- PHASES AND SELECTS
+* 200 ps edges through 50 ohm
+* SMP and SPN from 93 ns, SMZ and SPZ from 191 ns
 vp1e p1es 0 pwl(0 {vdd} 90n {vdd} 90.2n 0)
 vp1eb p1ebs 0 pwl(0 0 90n 0 90.2n {vdd})
 vp1 p1s 0 pwl(0 {vdd} 90.5n {vdd} 90.7n 0)
@@ -58,18 +45,22 @@ rspn sas spn 50
 rsmz szs smz 50
 rspz szs spz 50
 
+* ---- SWITCHES UNDER TEST
 xs vdd 0 sinp sinn xm xp resp resn refp refn vcm p1e p1eb p1 p1b p2 p2b
 + smp smz 0 0 spz spn sampnet
 xm vdd 0 inp inn refp refn vcm sinp sinn 0 0 inmux
 
-* test currents into the plates (their only DC paths are the switches that are on)
+* 10 uA into each plate, whose only DC path is the switch that is on
+* R = (V(plate) - V(far side)) / I, with both sides probed, so the bench's source resistance drops
+* out.
 ia1 0 xs.a1 dc 10u
 ib1 0 xs.b1 dc 10u
 ib11 0 xs.b11 dc 10u
 ib33 0 xs.b33 dc 10u
 
-* leakage: a second sampnet with every phase low; plate a11 held at VCM by a probe source,
-* its two off switches see SINN and XP at 0.6 / 1.2 V (alter'd between two operating points)
+* ---- LEAKAGE
+* a second sampnet with every phase low, plate a11 held at VCM by a probe source
+* its two off switches see SINN and XP at 0.6 and 1.2 V, then the other way round
 vlk1 lsinn 0 0.6
 vlk2 lxp 0 1.2
 vprobe lvcm xl.a11 0
@@ -209,6 +200,7 @@ if vecmin(allm) < -1
   echo "ERROR: a switch measure failed"
   quit 1
 end
+* ron_06_ohm, ron_09_ohm, ron_12_ohm: the worse of the two phi2-path switches
 let ron_sa_06_ohm = (va1_p1_06 - vsinn_p1_06)/it
 let ron_sb_06_ohm = (vb1_p1_06 - vsinp_p1_06)/it
 let rmn = (vsinn_p1_06 - vinn_p1_06)/(2*it)
