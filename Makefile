@@ -1,7 +1,3 @@
-# micresidue: make targets (see README.md).
-# Every simulation goes through the sign-off command `signoff` (`signoff help`), which supplies the
-# SKY130 models of each corner and the listed leaf blocks; the benches are plain ngspice decks.
-
 SHELL      := /bin/bash
 CONFIG     := signoff/micresidue.toml
 SIM        := signoff sim $(CONFIG)

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Loop bench on the drawn core: opens the core's extraction at the OTA's input gates and at its
-common-mode control gates, then runs benches/loop_core.sp on it and prints that deck's figures."""
+"""Runs the loop bench on the core's extraction, opened at the OTA's input and VCMFB gates."""
 import os
 import re
 import subprocess

@@ -327,7 +327,7 @@ proc side_units {side} {
     }]
 }
 
-# ---- DEVICE CELLS
+# ---- GENERATED CELLS
 foreach u $units {
     lassign $u name kind region model nodes a b c
     switch $kind {
@@ -336,6 +336,7 @@ foreach u $units {
         r     { set cell($name) [res_cell $a $b] }
     }
 }
+
 # ---- DEVICE GEOMETRY (device-local um, from the generated cell)
 proc mos_geom {cellname kind} {
     global geom

@@ -1,4 +1,4 @@
-"""Draws a PNG of the core's layout (build/layout/core.gds) for the datasheet: doc/core_layout.png."""
+"""Draws a PNG of the core's layout for the datasheet."""
 import sys
 
 import klayout.lay as lay
