@@ -2,7 +2,7 @@
 .include ../ip/clkgen.spice
 
 * ---- SOURCES
-* CLK through 50 ohm with 200 ps edges, high in phi1
+* CLK, 200 ps edges
 vdd vdd 0 {vdd}
 vcmsrc vcms 0 {vcm}
 rvcm vcms vcmn 100
@@ -12,8 +12,8 @@ rclk clks clk 50
 xdut vdd 0 clk p1e p1eb p1 p1b p2e p2eb p2 p2b stbs stbc clkgen
 
 * ---- LOADS
-* kit gates standing for the estimated load of each line
-* NMOS lines on LVT NMOS gates, PMOS lines on LVT PMOS gates (channel at VCM)
+* estimated gate loads
+* LVT gates, channels on VCM
 xl1e  vcmn p1e  vcmn 0   sky130_fd_pr__nfet_01v8_lvt w=16  l=0.35 ad=4.64  as=4.64  pd=32.58  ps=32.58
 xl1eb vcmn p1eb vcmn vdd sky130_fd_pr__pfet_01v8_lvt w=32  l=0.35 ad=9.28  as=9.28  pd=64.58  ps=64.58
 xl1   vcmn p1   vcmn 0   sky130_fd_pr__nfet_01v8_lvt w=86  l=0.35 ad=24.94 as=24.94 pd=172.58 ps=172.58
@@ -113,7 +113,7 @@ if vecmin(tall) < 0
   echo "ERROR: a clkgen measure failed (an edge is missing)"
   quit 1
 end
-* nonoverlap: earliest edge of one phase group less the latest of the other
+* phase gaps and leads
 let g = vector(4)
 let g[0] = t1e_f
 let g[1] = t1eb_r

@@ -20,26 +20,25 @@ vvcm vcms 0 {vcm}
 rvcm vcms vcm 100
 xlad refp refn th3 th5 0 refladder
 
-* sub-ADC input, 1 ns edges at 2 ns, through 100 ohm
+* sub-ADC input, 1 ns edges
 vip ips 0 pwl(0 {vcm} 2n {vcm} 3n {vcm+vin/2})
 rip ips inp 100
 vin ins 0 pwl(0 {vcm} 2n {vcm} 3n {vcm-vin/2})
 rin ins inn 100
-* calibration input, as from the preamp, through 100 ohm
+* calibration input
 vcp cps 0 pwl(0 {vcm} 2n {vcm} 3n {vcm+vcal/2})
 rcp cps cip 100
 vcn cns 0 pwl(0 {vcm} 2n {vcm} 3n {vcm-vcal/2})
 rcn cns cin 100
 
-* select: bench level through two CMOS inverters (Wn 1 / Wp 2)
+* select through two inverters
 vsel selsrc 0 {selv*vdd}
 xns1 selb selsrc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xps1 selb selsrc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xns2 sel selb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xps2 sel selb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* strobes: 200 ps edges into an inverter as in the clock generator
-* high from 10 to 110 ns and again from 210 ns
+* strobes through clkgen-like inverters
 vsbs sbsn 0 pulse({vdd} 0 10n 200p 200p 100n 200n)
 vsbc sbcn 0 pulse({vdd} 0 10n 200p 200p 100n 200n)
 xnsb stbs_i sbsn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -50,8 +49,8 @@ xpcb stbc_i sbcn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 * ---- COMPARATOR AND LOADS
 xcmp vdd 0 inp inn th5 th3 cip cin vcm sel selb stbs_i stbc_i q qb strongarm
 
-* Q into the declogic, QB into an equal gate
-* P2 high from 5 ns, no forcing, DL low
+* Q into declogic, QB alike
+* P2 from 5 ns
 vp2 p2n 0 pwl(0 {vdd} 5n {vdd} 5.2n 0)
 xnp2 p2 p2n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpp2 p2 p2n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -73,7 +72,7 @@ let vh = 0.5*vddc
 set vhs = "$&vh"
 
 * ---- DECISION, KICK-BACK AND LADDER
-* 10 mV overdrive, STBS to Q at 50 %
+* 10 mV overdrive
 alterparam vin = 0.16
 alterparam selv = 0
 reset
@@ -83,7 +82,7 @@ let tdec = -1
 let tsel = -1
 meas tran tdec trig v(stbs_i) val=$&vh rise=1 targ v(q) val=$&vh rise=1
 meas tran tsel trig v(stbs_i) val=$&vh rise=1 targ v(smp) val=$&vh rise=1
-* kick: largest move of TH5 - TH3 in a decision, tap settling: TH5 - TH3 before the next strobe
+* kick-back and tap settling on TH5 - TH3
 let dth = v(th5) - v(th3)
 let tq = -1
 meas tran tq find dth at=9.9n
@@ -120,7 +119,7 @@ let x = -1e6*ilad
 set ladder_ua = "$&x"
 
 * ---- THRESHOLD
-* bisection of INP - INN in 12 short runs, decision read 5 ns after the strobe
+* bisection, 12 short runs
 set lo = 0.12
 set hi = 0.18
 repeat 12
@@ -146,7 +145,7 @@ let x = 1e3*(0.5*($lo + $hi) - 0.15)
 set thr_err_mv = "$&x"
 
 * ---- CALIBRATION PATH
-* SEL high, CIP - CIN = 10 mV, STBC to Q at 50 %
+* SEL high, 10 mV
 alterparam vin = 0.16
 alterparam vcal = 0.01
 alterparam selv = 1

@@ -1,7 +1,7 @@
 * fixture: parts that the stage benches share, not part of the IP
 
 * ---- NEXT STAGE
-* the residue's load: 1 pF a side, sampled while P2E is high and reset to VCM while it is low
+* residue load, 1 pF a side
 .subckt nextstage VDD VSS RESP RESN VCM P2E
 * local P2E complement
 xi1p  p2eb P2E VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -14,13 +14,13 @@ xspn  RESN p2eb sn VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 p
 * sampling capacitors, 1 pF each
 xcp   sp VCM sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xcn   sn VCM sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-* reset in the next stage's own amplification phase
+* reset while P2E is low
 xrp   sp p2eb VCM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrn   sn p2eb VCM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends nextstage
 
 * ---- CONTROL BUFFERS
-* two inverters between a bench source and a control input, for real edges and drive
+* real edges for bench controls
 .subckt dbuf VDD VSS A Y
 xp1 m A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1 m A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -37,7 +37,7 @@ xn2 Y YB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4
 .ends dbuf2
 
 * ---- SOURCES
-* common mode and references through 100 ohm, the clock through 50 ohm with 200 ps edges
+* levels and clock
 * The clock starts high, so the operating point is solved in phi1 with every node reset. Started
 * in phi2, XM and XP float and the operating point converges only by ngspice's transient fallback.
 .subckt benchsrc vcm refp refn clk
@@ -52,7 +52,7 @@ rclk clks clk 50
 .ends benchsrc
 
 * ---- OR GATE
-* Y = A or B, for a control that both the calibration logic and the bench sequence drive
+* for controls with two drivers
 .subckt or2 VDD VSS A B Y
 xpa m1 A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb nb B m1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

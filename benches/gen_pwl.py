@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-# the plans come from measure.py, so that the measurement and the deck agree on every conversion
+# The plans come from measure.py, so that the measurement and the deck agree on every conversion.
 sys.path.insert(0, str(Path(__file__).parent))
 from measure import GAIN_PLAN, CAL_PLAN  # noqa: E402
 
@@ -12,9 +12,9 @@ EDGE = 1e-9
 FUNCTION_VINS = [-0.6, -0.5, -0.4, -0.3, -0.2, -0.17, -0.13, -0.05,
                  0.05, 0.13, 0.17, 0.2, 0.3, 0.4, 0.5, 0.6]
 SETTLE_VINS = [0.6, -0.6, 0.6, -0.6]
-STAGE_T0 = 0.2e-6  # first measured conversion of the stage benches, after one idle cycle
-CAL_T0 = 8.4e-6  # first measurement conversion of the cal bench, after done (about 8.1 us)
-CAL_RAMP = 0.95e-6  # the cal bench's supply ramp (tramp_cal), off the clock's edges
+STAGE_T0 = 0.2e-6  # after one idle cycle
+CAL_T0 = 8.4e-6  # after the calibration
+CAL_RAMP = 0.95e-6  # tramp_cal, off clock edges
 
 
 def us(t):
@@ -51,7 +51,7 @@ def force_lines(t0, plan, tag=""):
     fz = [1 if d == 0 else 0 for _, _, d in plan]
     lv = lambda b: "{vdd}" if b else "0"  # noqa: E731
     out = []
-    # 50 ns after the input, once the last residue has been read at P2E's fall
+    # Levels step 50 ns after the input, once the last residue has been read at P2E's fall.
     for name, vals in (("fen", fen), ("fup", fup), ("fz", fz)):
         out += pwl_lines(f"v{name}{tag}", f"{name}s{tag}", t0, vals, lv, delay=50e-9, initial=0)
     return out
@@ -79,7 +79,7 @@ def render(path):
     return head + BEGIN + " (do not edit by hand)\n" + "\n".join(BLOCKS[path]()) + "\n" + END + tail
 
 
-# --check fails when a deck differs from its generator, --write rewrites the decks
+# --check fails when a deck differs from its generator, and --write rewrites the decks.
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else "--check"
     bad = 0

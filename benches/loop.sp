@@ -12,7 +12,7 @@
 .include fixture.spice
 
 * ---- CORE WITH OPEN LOOPS
-* the OTA's inputs and its VCMFB pin on ports of their own
+* OTA pins on their own ports
 .subckt core_open VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
 + SMP SMZ SMN SPP SPZ SPN IB PRE VIP VIM VCMFBO VCMFB VBCM
 xsamp VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
@@ -44,14 +44,14 @@ rp2e  ph2s P2E  50
 rp2   ph2s P2   50
 rp2eb ph1s P2EB 50
 rp2b  ph1s P2B  50
-* declogic's selects for D = 0 (gated by P2), 100 ohm
+* declogic's selects for D = 0
 rsmz  ph2s SMZ 100
 rspz  ph2s SPZ 100
 rsmp  VSS  SMP 100
 rsmn  VSS  SMN 100
 rspp  VSS  SPP 100
 rspn  VSS  SPN 100
-* calibration logic's controls: trim code 16, normal input, preamp off, no preset, strobes low
+* calibration controls, mid code
 rt4   VDD  T4 100
 rt3   VSS  T3 100
 rt2   VSS  T2 100
@@ -71,7 +71,7 @@ rpre  VSS  PRE 100
 rstbs VSS  STBS 100
 rstbc VSS  STBC 100
 
-* the stage's blocks, as ip/stage.spice wires them (OTA inputs on VIP/VIM for the break)
+* the stage's blocks
 xbias  VDD VSS IBOTA IBPRE bias
 xmux   VDD VSS INP INN REFP REFN VCM SINP SINN MS MR inmux
 xcore  VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
@@ -88,8 +88,9 @@ xnext  VDD VSS RESP RESN VCM P2E nextstage
 
 * ---- DC PATHS
 * Each acts only at DC or far below the crossovers.
-* X to its output, 1.07 Mohm: the charge phi1 leaves on X has no other DC path in a held phi2.
-* The pole-zero pair near 0.3 MHz lies two decades below the crossover.
+* X to its output, 1.07 Mohm
+* The charge phi1 leaves on X has no other DC path in a held phi2. The pole-zero pair near 0.3 MHz
+* lies two decades below the crossover.
 xdm   XM RESP RESP sky130_fd_pr__res_high_po w=0.35 l=1070
 xdp   XP RESN RESN sky130_fd_pr__res_high_po w=0.35 l=1070
 * VCMFB: the level that the refreshed CS holds in clocked operation, VCMFB - VBCM = Vocm - VCM,
@@ -112,7 +113,7 @@ xdyp  xtrimp.y  VCM VCM sky130_fd_pr__res_high_po w=0.35 l=5500
 .ends held
 
 * ---- BOOTSTRAP COPY
-* a sampnet clocked for one period, X and outputs at VCM: the boosted gate level late in phi2
+* one clocked period for the boosted level
 .subckt bootcopy VSS XM T1
 vdd   VDD  VSS {vdd}
 vcms  vcms VSS {vcm}
@@ -142,14 +143,14 @@ rp2b  p2bs  P2B  50
 rsz   p2s   SZ   100
 xsamp VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
 + VSS SZ VSS VSS SZ VSS sampnet
-* T1: C1's boosted node, through a 0 V source
+* C1's boosted node
 vt1   T1 xsamp.t1 0
 .ends bootcopy
 
 * ---- BENCH
-* bootstrapped gate-source level, set from bootcopy's transient before the AC runs
+* boosted level, set before the AC runs
 VT    vt 0 1.55
-* signal inputs at VCM through 100 ohm (one pair a copy)
+* inputs at VCM, one pair a copy
 VIN2  in2s 0 {vcm}
 RIP2  in2s inp2 100
 RIN2  in2s inn2 100
@@ -159,7 +160,7 @@ RIN1  in1s inn1 100
 
 * ---- PHI2 COPY
 XH2   0 vip vim xp xm ncmo ncmc resp resn vt inp2 inn2 held ph1=0
-* Tian injections: forward = OTA pin, return = network node
+* injections at the breaks
 * The differential break sits at the OTA pins, injected in antiphase, so XP and XM keep their wire
 * load. The CM break at VCMFB is injected in the same runs: the circuit is symmetric, so neither
 * injection excites the other mode.
@@ -182,7 +183,7 @@ XBC   0 bcxm bct1 bootcopy
 
 .control
 set num_threads=1
-* bootstrap level: late in phi2 of the clocked copy (last point, 196 ns)
+* boosted level late in phi2
 tran 0.1n 196n
 let nt = length(v(bct1)) - 1
 let vt_lvl = v(bct1)[nt] - v(bcxm)[nt]
@@ -230,7 +231,7 @@ alter itm acphase = 180
 alter itc acmag = 1
 alter itc1 acmag = 1
 ac dec 20 1 10g
-* T = (Tv Ti - 1) / (Tv + Ti + 2), Middlebrook's double injection
+* T = (Tv Ti - 1) / (Tv + Ti + 2)
 * differential loop
 let tvd = -ac1.axd/ac1.aid
 let isd = -(i(vtp)-i(vtm))/2
@@ -253,8 +254,9 @@ let tcd = db(tc)
 let tcp = 180/pi*cph(tc)
 let trd = db(tr)
 let a0v = abs(ac1.aod/ac1.aid)
-* crossovers: first fall of |T| through 0 dB, interpolated in log frequency (no meas: its result
-* lines would read as figures, and a failed meas keeps an old value)
+* crossovers: first fall of |T| through 0 dB
+* Interpolated by hand, not by meas: its result lines would read as figures, and a failed meas
+* keeps an old value.
 let np = length(lf)
 let ugf = -1
 let phd = 0
@@ -285,7 +287,7 @@ let cm_pm_deg = 180 + phc
 let ugf_mhz = ugf/1e6
 let cm_ugf_mhz = ugfc/1e6
 let a0_db = 20*log10(a0)
-* phi1 CM loop: the largest |T| over frequency
+* phi1 CM loop, largest |T|
 let cm_lg_reset_db = vecmax(trd)
 let fig = vector(6)
 let fig[0] = pm_deg

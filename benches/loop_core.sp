@@ -32,14 +32,14 @@ rp2e  ph2s P2E  50
 rp2   ph2s P2   50
 rp2eb ph1s P2EB 50
 rp2b  ph1s P2B  50
-* declogic's selects for D = 0 (gated by P2), 100 ohm
+* declogic's selects for D = 0
 rsmz  ph2s SMZ 100
 rspz  ph2s SPZ 100
 rsmp  VSS  SMP 100
 rsmn  VSS  SMN 100
 rspp  VSS  SPP 100
 rspn  VSS  SPN 100
-* calibration logic's controls: trim code 16, normal input, preamp off, no preset, strobes low
+* calibration controls, mid code
 rt4   VDD  T4 100
 rt3   VSS  T3 100
 rt2   VSS  T2 100
@@ -59,10 +59,10 @@ rpre  VSS  PRE 100
 rstbs VSS  STBS 100
 rstbc VSS  STBC 100
 
-* the stage's blocks, as ip/stage.spice wires them (OTA inputs on VIP/VIM for the break)
+* the stage's blocks
 xbias  VDD VSS IBOTA IBPRE bias
 xmux   VDD VSS INP INN REFP REFN VCM SINP SINN MS MR inmux
-* core_loop: the core's extraction, its OTA input and VCMFB gates moved to ports by loop_core.py
+* extracted core, opened by loop_core.py
 xcore  VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
 + SMP SMZ SMN SPP SPZ SPN IBOTA PRE VIM VIP VCMFBO VCMFB VBCM core_loop
 xtrimm VDD VSS XM REFP REFN VCM P1 P1B SMP SMZ SMN T4 T3 T2 T1 T0 HS trim
@@ -76,8 +76,9 @@ xnext  VDD VSS RESP RESN VCM P2E nextstage
 
 * ---- DC PATHS
 * Each acts only at DC or far below the crossovers.
-* X to its output, 1.07 Mohm: the charge phi1 leaves on X has no other DC path in a held phi2.
-* The pole-zero pair near 0.3 MHz lies two decades below the crossover.
+* X to its output, 1.07 Mohm
+* The charge phi1 leaves on X has no other DC path in a held phi2. The pole-zero pair near 0.3 MHz
+* lies two decades below the crossover.
 xdm   XM RESP RESP sky130_fd_pr__res_high_po w=0.35 l=1070
 xdp   XP RESN RESN sky130_fd_pr__res_high_po w=0.35 l=1070
 * VCMFB: the level that the refreshed CS holds in clocked operation, VCMFB - VBCM = Vocm - VCM,
@@ -100,7 +101,7 @@ xdyp  xtrimp.y  VCM VCM sky130_fd_pr__res_high_po w=0.35 l=5500
 .ends held
 
 * ---- BOOTSTRAP COPY
-* a sampnet clocked for one period, X and outputs at VCM: the boosted gate level late in phi2
+* one clocked period for the boosted level
 .subckt bootcopy VSS XM T1
 vdd   VDD  VSS {vdd}
 vcms  vcms VSS {vcm}
@@ -130,14 +131,14 @@ rp2b  p2bs  P2B  50
 rsz   p2s   SZ   100
 xsamp VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
 + VSS SZ VSS VSS SZ VSS sampnet
-* T1: C1's boosted node, through a 0 V source
+* C1's boosted node
 vt1   T1 xsamp.t1 0
 .ends bootcopy
 
 * ---- BENCH
-* bootstrapped gate-source level, set from bootcopy's transient before the AC runs
+* boosted level, set before the AC runs
 VT    vt 0 1.55
-* signal inputs at VCM through 100 ohm (one pair a copy)
+* inputs at VCM, one pair a copy
 VIN2  in2s 0 {vcm}
 RIP2  in2s inp2 100
 RIN2  in2s inn2 100
@@ -147,7 +148,7 @@ RIN1  in1s inn1 100
 
 * ---- PHI2 COPY
 XH2   0 vip vim xp xm ncmo ncmc resp resn vt inp2 inn2 held ph1=0
-* Tian injections: forward = OTA pin, return = network node
+* injections at the breaks
 * The differential break sits at the OTA pins, injected in antiphase, so XP and XM keep their wire
 * load. The CM break at VCMFB is injected in the same runs: the circuit is symmetric, so neither
 * injection excites the other mode.
@@ -170,7 +171,7 @@ XBC   0 bcxm bct1 bootcopy
 
 .control
 set num_threads=1
-* bootstrap level: late in phi2 of the clocked copy (last point, 196 ns)
+* boosted level late in phi2
 tran 0.1n 196n
 let nt = length(v(bct1)) - 1
 let vt_lvl = v(bct1)[nt] - v(bcxm)[nt]
@@ -218,7 +219,7 @@ alter itm acphase = 180
 alter itc acmag = 1
 alter itc1 acmag = 1
 ac dec 20 1 10g
-* T = (Tv Ti - 1) / (Tv + Ti + 2), Middlebrook's double injection
+* T = (Tv Ti - 1) / (Tv + Ti + 2)
 * differential loop
 let tvd = -ac1.axd/ac1.aid
 let isd = -(i(vtp)-i(vtm))/2
@@ -241,8 +242,9 @@ let tcd = db(tc)
 let tcp = 180/pi*cph(tc)
 let trd = db(tr)
 let a0v = abs(ac1.aod/ac1.aid)
-* crossovers: first fall of |T| through 0 dB, interpolated in log frequency (no meas: its result
-* lines would read as figures, and a failed meas keeps an old value)
+* crossovers: first fall of |T| through 0 dB
+* Interpolated by hand, not by meas: its result lines would read as figures, and a failed meas
+* keeps an old value.
 let np = length(lf)
 let ugf = -1
 let phd = 0
@@ -273,7 +275,7 @@ let cm_pm_deg = 180 + phc
 let ugf_mhz = ugf/1e6
 let cm_ugf_mhz = ugfc/1e6
 let a0_db = 20*log10(a0)
-* phi1 CM loop: the largest |T| over frequency
+* phi1 CM loop, largest |T|
 let cm_lg_reset_db = vecmax(trd)
 let fig = vector(6)
 let fig[0] = pm_deg

@@ -12,7 +12,7 @@
 .include fixture.spice
 
 * ---- CORE, OTA PINS ON PORTS
-* the OTA's inputs and its VCMFB pin on ports of their own
+* OTA pins on their own ports
 .subckt core_open VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
 + SMP SMZ SMN SPP SPZ SPN IB PRE VIP VIM VCMFBO VCMFB VBCM
 xsamp VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
@@ -44,14 +44,14 @@ rp2e  ph2s P2E  50
 rp2   ph2s P2   50
 rp2eb ph1s P2EB 50
 rp2b  ph1s P2B  50
-* declogic's selects for D = 0 (gated by P2), 100 ohm
+* declogic's selects for D = 0
 rsmz  ph2s SMZ 100
 rspz  ph2s SPZ 100
 rsmp  VSS  SMP 100
 rsmn  VSS  SMN 100
 rspp  VSS  SPP 100
 rspn  VSS  SPN 100
-* calibration logic's controls: trim code 16, normal input, preamp off, no preset, strobes low
+* calibration controls, mid code
 rt4   VDD  T4 100
 rt3   VSS  T3 100
 rt2   VSS  T2 100
@@ -71,7 +71,7 @@ rpre  VSS  PRE 100
 rstbs VSS  STBS 100
 rstbc VSS  STBC 100
 
-* the stage's blocks, as ip/stage.spice wires them (OTA inputs on VIP/VIM for the break)
+* the stage's blocks
 xbias  VDD VSS IBOTA IBPRE bias
 xmux   VDD VSS INP INN REFP REFN VCM SINP SINN MS MR inmux
 xcore  VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
@@ -88,8 +88,9 @@ xnext  VDD VSS RESP RESN VCM P2E nextstage
 
 * ---- DC PATHS
 * Each acts only at DC or far below the crossovers.
-* X to its output, 1.07 Mohm: the charge phi1 leaves on X has no other DC path in a held phi2.
-* The pole-zero pair near 0.3 MHz lies two decades below the crossover.
+* X to its output, 1.07 Mohm
+* The charge phi1 leaves on X has no other DC path in a held phi2. The pole-zero pair near 0.3 MHz
+* lies two decades below the crossover.
 xdm   XM RESP RESP sky130_fd_pr__res_high_po w=0.35 l=1070
 xdp   XP RESN RESN sky130_fd_pr__res_high_po w=0.35 l=1070
 * VCMFB: the level that the refreshed CS holds in clocked operation, VCMFB - VBCM = Vocm - VCM,
@@ -112,7 +113,7 @@ xdyp  xtrimp.y  VCM VCM sky130_fd_pr__res_high_po w=0.35 l=5500
 .ends held
 
 * ---- BOOTSTRAP COPY
-* a sampnet clocked for one period, X and outputs at VCM: the boosted gate level late in phi2
+* one clocked period for the boosted level
 .subckt bootcopy VSS XM T1
 vdd   VDD  VSS {vdd}
 vcms  vcms VSS {vcm}
@@ -142,14 +143,14 @@ rp2b  p2bs  P2B  50
 rsz   p2s   SZ   100
 xsamp VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
 + VSS SZ VSS VSS SZ VSS sampnet
-* T1: C1's boosted node, through a 0 V source
+* C1's boosted node
 vt1   T1 xsamp.t1 0
 .ends bootcopy
 
 * ---- BENCH
-* bootstrapped gate-source level, set from bootcopy's transient before the noise runs
+* boosted level, set before the noise runs
 VT    vt 0 1.55
-* signal inputs at VCM through 100 ohm (one pair a copy); VIN1/VIN2 are .noise's nominal inputs
+* inputs at VCM, one pair a copy
 VIN2  in2p 0 dc {vcm} ac 1
 RIP2  in2p inp2 100
 VIN2N in2n 0 {vcm}
@@ -159,7 +160,7 @@ RIP1  in1p inp1 100
 VIN1N in1n 0 {vcm}
 RIN1  in1n inn1 100
 
-* phi2 copy (amplification) and phi1 copy (sampling), loops closed
+* phi2 and phi1 copies
 XH2   0 xp2 xm2 xp2 xm2 cm2 cm2 resp2 resn2 vt inp2 inn2 held ph1=0
 XH1   0 xp1 xm1 xp1 xm1 cm1 cm1 resp1 resn1 vt inp1 inn1 held ph1=1
 * clocked copy for the bootstrap level
@@ -168,7 +169,7 @@ XBC   0 bcxm bct1 bootcopy
 .control
 * KLU is left out: it breaks .noise.
 set num_threads=1
-* bootstrap level: late in phi2 of the clocked copy (last point, 196 ns)
+* boosted level late in phi2
 tran 0.1n 196n
 let nt = length(v(bct1)) - 1
 let vt_lvl = v(bct1)[nt] - v(bcxm)[nt]
@@ -192,9 +193,9 @@ end
 * P1E's fall freezes the noise across each sampling capacitor. The four are summed as if
 * uncorrelated, although the shared mux and source noise correlates C1 with C3, and referred to the
 * input by the gain of 2.
-* across each capacitor, 1 kHz to 100 GHz
+* each capacitor, 1 kHz to 100 GHz
 * The DC-path resistors are bench parts, so their noise is taken out in power.
-* numbers carried between analyses in shell variables: each analysis makes a new plot
+* Numbers are carried in shell variables, because each analysis makes a new plot.
 set p1sum = "0"
 foreach c 1 3 11 33
   noise v(xh1.xcore.xsamp.a$c, xh1.xcore.xsamp.b$c) vin1 dec 10 1k 100g 1
@@ -236,7 +237,7 @@ let aid2 = aid2 + onoise_total_r.xh2.xdg11.rbody^2 + onoise_total_r.xh2.xdg11.rh
 let aid2 = aid2 + onoise_total_r.xh2.xdg33.rbody^2 + onoise_total_r.xh2.xdg33.rhead^2
 let aid2 = aid2 + onoise_total_r.xh2.xdym.rbody^2 + onoise_total_r.xh2.xdym.rhead^2
 let aid2 = aid2 + onoise_total_r.xh2.xdyp.rbody^2 + onoise_total_r.xh2.xdyp.rhead^2
-* the kit's poly resistors must make noise in .noise
+* poly resistors must make noise
 let rpaid = onoise_total_r.xh2.xdm.rbody
 let ra_nv = rpaid*1e9
 let rpoly = onoise_total_r.xh2.xcore.xota.xrb1a.rbody
@@ -279,7 +280,7 @@ if ( vn_in_uv ne vn_in_uv | vn_in_uv > 1e6 | vn_in_uv <= 0 )
   echo "ERROR: figure not finite"
   quit 1
 end
-* .noise estimates (not a periodic noise analysis), input-referred, uV rms
+* input-referred estimates, uV rms
 echo "vn_phi1_uv = $&vn_phi1_uv"
 echo "vn_phi2_uv = $&vn_phi2_uv"
 echo "vn_in_uv = $&vn_in_uv"

@@ -5,7 +5,7 @@
 .include ../ip/bias.spice
 
 * ---- SOURCES
-* VDDO feeds X1 alone, so its supply current is read without the bias block
+* VDDO feeds X1 alone, so that its supply current is read without the bias block.
 VDD   vdd  0 {vdd}
 VDDO  vddo 0 {vdd}
 VCMS  vcms 0 {vcm}
@@ -19,11 +19,11 @@ VP1B  p1bs 0 {vdd}
 RP1B  p1bs p1b 100
 VPRE  pre 0 0
 
-* bias block, IBPRE into a diode as the preamp presents it
+* bias block, preamp-like load
 XB1   vdd 0 ib1 ibpre1 bias
 XDP1  ibpre1 ibpre1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* differential input around VCM, each side through 100 ohm
+* differential input, 100 ohm a side
 VID   vid 0 0
 EIP   vips vcm vid 0 0.5
 EIM   vims vcm vid 0 -0.5
@@ -37,7 +37,7 @@ XC1   vop von vcm vbcm vcmfb p1 p1b p2 p2b vdd 0 pre cmfb
 * through 1 Mohm, pole ~1 MHz.
 ECM   ncm 0 vol='v(vbcm)+0.5*(v(vop)+v(von))-v(vcm)'
 XRCM  ncm vcmfb 0 sky130_fd_pr__res_high_po w=0.35 l=1070
-* next stage: 1 pF cap_mim_m3_1 a side through an LVT transmission gate held on
+* next stage, 1 pF a side
 XLPN  vop p2 lp 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XLPP  vop p2b lp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XLCP  lp vcm sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
@@ -46,7 +46,7 @@ XLNP  von p2b ln vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40
 XLCN  ln vcm sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * ---- GM COPY
-* own bias, outputs held at VCM through 0 V ammeters
+* outputs held at VCM
 XB2   vdd 0 ib2 ibpre2 bias
 XDP2  ibpre2 ibpre2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X2    vdd 0 vip vim vop2 von2 vbcm2 vbcm2 ib2 ota
@@ -55,7 +55,7 @@ VON2  von2 vcm 0
 
 .control
 set num_threads=1
-* coarse sweep for Vod = -0.7, 0 and +0.7 V
+* coarse sweep
 * The range stays narrow because the outputs rail beyond about 100 uV and every railed point costs
 * gmin stepping.
 dc vid -100u 100u 1u
@@ -67,12 +67,12 @@ if ( vneg >= vpos )
   echo "ERROR: output did not cross -0.7 V then +0.7 V in the sweep"
   quit 1
 end
-* gm of X2 at the balance point of the coarse sweep
+* gm of X2 at balance
 let iod = i(vop2)-i(von2)
 let gmv = deriv(iod)
 meas dc gm_s find gmv at=0
 let gm_ms = gm_s*1000
-* supply current, VBCM and CM error at Vod = 0
+* current, VBCM, CM error
 let iddo = -i(vddo)
 meas dc idd find iddo at=vzero
 meas dc vbcm_v find v(vbcm) at=vzero
@@ -84,12 +84,12 @@ if ( gm_s <= 0 )
   echo "ERROR: gm came out non-positive"
   quit 1
 end
-* the first sweep's figures are printed now: its vectors leave with the next plot
+* Print the first sweep's figures now, because its vectors leave with the next plot.
 echo "gm_ms = $&gm_ms"
 echo "i_ota_ua = $&i_ota_ua"
 echo "vbcm_v = $&vbcm_v"
 echo "cm_offset_mv = $&cm_offset_mv"
-* fine sweep across the output range: 400 points
+* fine sweep, 400 points
 * A0 = dVod/dVid at Vod = +-0.7 V, the smaller of the two
 let lo = vneg - 2u
 let hi = vpos + 2u

@@ -6,7 +6,7 @@
 .param tper=200n
 
 * ---- SOURCES
-* levels and inputs through 100 ohm, CLK through 50 ohm with 200 ps edges
+* levels, inputs and clock
 vdd vdd 0 {vdd}
 vcms vcms 0 {vcm}
 rvcm vcms vcm 100
@@ -17,13 +17,13 @@ rrn rns refn 100
 vclk clks 0 pulse({vdd} 0 {tper/2} 200p 200p {tper/2-0.2n} {tper})
 rclk clks clk 50
 
-* input +0.25, -0.25, +0.25 V, each 1 ns after CLK rises
+* input, 1 ns after CLK rises
 vip ips 0 pwl(0 {vcm+0.125} 201n {vcm+0.125} 202n {vcm-0.125} 401n {vcm-0.125} 402n {vcm+0.125})
 vin ins 0 pwl(0 {vcm-0.125} 201n {vcm-0.125} 202n {vcm+0.125} 401n {vcm+0.125} 402n {vcm-0.125})
 rip ips inp 100
 rin ins inn 100
 
-* ideal residue in phi2 (R = 2 Vin with D = 0), VCM in phi1, steps 0.5 ns after CLK falls
+* ideal residue in phi2
 vrp rpsrc 0 pwl(0 {vcm} 100.5n {vcm} 101.5n {vcm+0.25} 200n {vcm+0.25} 201n {vcm}
 + 300.5n {vcm} 301.5n {vcm-0.25} 400n {vcm-0.25} 401n {vcm} 500.5n {vcm} 501.5n {vcm+0.25})
 vrn rnsrc 0 pwl(0 {vcm} 100.5n {vcm} 101.5n {vcm-0.25} 200n {vcm-0.25} 201n {vcm}
@@ -31,7 +31,7 @@ vrn rnsrc 0 pwl(0 {vcm} 100.5n {vcm} 101.5n {vcm-0.25} 200n {vcm-0.25} 201n {vcm
 rrsp rpsrc resp 100
 rrsn rnsrc resn 100
 
-* OTA inputs held at VCM through 0 V sense sources
+* OTA inputs held at VCM
 * With the residue driven to its ideal value, each sense source supplies the charge by which that
 * OTA input would be off in the stage. Its current is integrated on 1 pF (1 V = 1 pC).
 vxm xm xmh 0
@@ -49,7 +49,7 @@ rqp qp 0 1e15
 * ---- CLOCK, MUX AND NETWORK
 xclk vdd 0 clk p1e p1eb p1 p1b p2e p2eb p2 p2b stbs stbc clkgen
 xmux vdd 0 inp inn refp refn vcm sinp sinn 0 0 inmux
-* D = 0: both VCM selects follow P2 (declogic's gating), the others low
+* D = 0 selects
 rsmz p2 smz 100
 rspz p2 spz 100
 xsamp vdd 0 sinp sinn xm xp resp resn refp refn vcm p1e p1eb p1 p1b p2 p2b
@@ -97,7 +97,7 @@ end
 * step, C1 from its drawn size.
 let c1 = 2e-15*15.81^2
 let charge_gain_err_pct = -(qd[1] - qd[0])*1e-12/c1/1.0*100
-* gate_pair_mv: worst main-to-counterpart gate difference at the end of phi2
+* gates at the end of phi2
 let ig = 5995
 let gate_pair_mv = abs(v(xsamp.g1)[ig] - v(xsamp.g11)[ig])*1000
 let g3d = abs(v(xsamp.g3)[ig] - v(xsamp.g33)[ig])*1000

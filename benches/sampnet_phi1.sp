@@ -2,7 +2,7 @@
 .include ../ip/sampnet.spice
 
 * ---- SOURCES
-* levels and inputs through 100 ohm, phases through 50 ohm with 200 ps edges
+* levels, inputs and phases
 vdd vdd 0 {vdd}
 vcms vcms 0 {vcm}
 rvcm vcms vcm 100
@@ -28,20 +28,20 @@ rp1b p1bs p1b 50
 
 * ---- NETWORK AND LOADS
 xs vdd 0 sinp sinn xm xp resp resn refp refn vcm p1e p1eb p1 p1b 0 vdd 0 0 0 0 0 0 sampnet
-* OTA input estimate: LVT NMOS pair gates 40 um / 0.5 um each side
+* OTA input estimate
 xlm 0 xm 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xlp 0 xp 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * next-stage estimate, 1 pF a side
 xcl1 resp 0 sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22
 xcl2 resn 0 sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22
-* static copy for the plate-a parasitic: P1 on (plate b on SINP/SINN), P1E and P2 off
+* static copy for the parasitic
 xa vdd 0 sinp sinn xm xp resp resn refp refn vcm 0 vdd vdd 0 0 vdd 0 0 0 0 0 0 sampnet
 ia1 0 xa.a1 dc 0 ac 1
 ia11 0 xa.a11 dc 0 ac 1
 
 .control
 set num_threads=1
-* plate-a parasitic: total plate-a capacitance at 1 MHz less the MIM's own
+* plate-a parasitic at 1 MHz
 ac lin 1 1e6 1e6
 let w = 2*3.14159265e6
 let ctot1 = -1/(w*imag(v(xa.a1)))
@@ -61,7 +61,7 @@ let vc1 = v(xs.b1)[i0] - v(xs.a1)[i0]
 let vc3 = v(xs.b3)[i0] - v(xs.a3)[i0]
 let vc11 = v(xs.b11)[i0] - v(xs.a11)[i0]
 let vc33 = v(xs.b33)[i0] - v(xs.a33)[i0]
-* held at the end of phi1: C1 +Vin, C3 -Vin, C11 and C33 zero
+* held voltages, end of phi1
 echo "vin_mv = 300"
 let vc1_mv = vc1*1e3
 let vc3_mv = vc3*1e3
@@ -71,7 +71,7 @@ echo "vc1_mv = $&vc1_mv"
 echo "vc3_mv = $&vc3_mv"
 echo "vc11_mv = $&vc11_mv"
 echo "vc33_mv = $&vc33_mv"
-* injection: the plate-a step from P1E's fall to just before P1's, times C + Cp
+* injected charge on plate a
 let ct = ac1.cmim + ac1.cpa1_ff*1e-15
 let q1 = (v(xs.a1)[i1] - v(xs.a1)[i0])*ct*1e15
 let q11 = (v(xs.a11)[i1] - v(xs.a11)[i0])*ct*1e15

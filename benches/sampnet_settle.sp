@@ -3,7 +3,7 @@
 .include ../ip/inmux.spice
 
 * ---- SOURCES
-* levels and inputs through 100 ohm, VCM +- 150 mV on the inputs
+* levels and inputs
 vdd vdd 0 {vdd}
 vcms vcms 0 {vcm}
 rvcm vcms vcm 100
@@ -15,14 +15,14 @@ vip ips 0 {vcm+0.15}
 vin ins 0 {vcm-0.15}
 rip ips inp 100
 rin ins inn 100
-* phi2 stand-ins for the OTA: XM, XP at VCM, RESP/RESN at VCM -+ 0.3 V (a large residue)
+* OTA stand-ins, 0.6 V residue
 vrs1 rs1 0 {vcm-0.3}
 vrs2 rs2 0 {vcm+0.3}
 rrs1 rs1 resp 100
 rrs2 rs2 resn 100
 rxm vcm xm 1k
 rxp vcm xp 1k
-* phases through 50 ohm with 200 ps edges
+* phases
 * The worst start: the last phi2 left C1 and C3 on the residue and C11 and C33 on the references,
 * with the mux shorted. MS and P2 fall at 10 ns, and phi1 starts at 12 ns.
 vp1e p1es 0 pwl(0 0 12n 0 12.2n {vdd} 102n {vdd} 102.2n 0)
@@ -63,7 +63,7 @@ let e[0] = abs(v(xs.b1)[n] - v(xs.a1)[n] - vi)
 let e[1] = abs(v(xs.b3)[n] - v(xs.a3)[n] + vi)
 let e[2] = abs(v(xs.b11)[n] - v(xs.a11)[n])
 let e[3] = abs(v(xs.b33)[n] - v(xs.a33)[n])
-* worst held error at P1E's fall, in % of the 0.3 V on C1
+* worst held error, % of 0.3 V
 let settle_err_pct = vecmax(e)/0.3*100
 echo "settle_err_pct = $&settle_err_pct"
 .endc

@@ -11,7 +11,7 @@ rrp rps refp 100
 vrns rns 0 {vcm-vref/2}
 rrn rns refn 100
 
-* signal levels: inputs in phi1 (to 90 ns), OTA side in phi2 (from 92 ns)
+* inputs in phi1, OTA side in phi2
 * At XM = 0.6 V the bootstrapped gate's Vgs exceeds VDD, here alone: in the stage X stays within
 * 0.75 to 1.11 V in phi2.
 vsig sigs 0 pwl(0 0.6 30n 0.6 31n 0.9 60n 0.9 61n 1.2 225n 1.2)
@@ -25,7 +25,7 @@ rrsn xs_ resn 100
 
 * ---- PHASES AND SELECTS
 * 200 ps edges through 50 ohm
-* SMP and SPN from 93 ns, SMZ and SPZ from 191 ns
+* SMP, SPN, then SMZ, SPZ
 vp1e p1es 0 pwl(0 {vdd} 90n {vdd} 90.2n 0)
 vp1eb p1ebs 0 pwl(0 0 90n 0 90.2n {vdd})
 vp1 p1s 0 pwl(0 {vdd} 90.5n {vdd} 90.7n 0)
@@ -50,7 +50,7 @@ xs vdd 0 sinp sinn xm xp resp resn refp refn vcm p1e p1eb p1 p1b p2 p2b
 + smp smz 0 0 spz spn sampnet
 xm vdd 0 inp inn refp refn vcm sinp sinn 0 0 inmux
 
-* 10 uA into each plate, whose only DC path is the switch that is on
+* 10 uA test currents
 * R = (V(plate) - V(far side)) / I, with both sides probed, so the bench's source resistance drops
 * out.
 ia1 0 xs.a1 dc 10u
@@ -59,8 +59,7 @@ ib11 0 xs.b11 dc 10u
 ib33 0 xs.b33 dc 10u
 
 * ---- LEAKAGE
-* a second sampnet with every phase low, plate a11 held at VCM by a probe source
-* its two off switches see SINN and XP at 0.6 and 1.2 V, then the other way round
+* all phases low, a11 at VCM
 vlk1 lsinn 0 0.6
 vlk2 lxp 0 1.2
 vprobe lvcm xl.a11 0
@@ -200,7 +199,7 @@ if vecmin(allm) < -1
   echo "ERROR: a switch measure failed"
   quit 1
 end
-* ron_06_ohm, ron_09_ohm, ron_12_ohm: the worse of the two phi2-path switches
+* worse phi2-path switch
 let ron_sa_06_ohm = (va1_p1_06 - vsinn_p1_06)/it
 let ron_sb_06_ohm = (vb1_p1_06 - vsinp_p1_06)/it
 let rmn = (vsinn_p1_06 - vinn_p1_06)/(2*it)

@@ -21,7 +21,7 @@ XMP4  IBPRE N2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 p
 XMS1  SU  VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pull-down, overpowers XMS1 once the core conducts
 XMS2  SU  N1  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* kick: pulls N2 down until the core runs
+* kick until the core runs
 XMS3  N2  SU  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bias

@@ -2,17 +2,17 @@
 .subckt cmfb VOP VON VCM VBCM VCMFB P1 P1B P2 P2B VDD VSS PRE
 
 * ---- CAPACITORS
-* sense CC, 50 fF, top plate on VCMFB
+* sense CC, 50 fF
 XCC1  VCMFB VOP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCC2  VCMFB VON sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* refresh CS, 25 fF, plate a to VBCM or VCMFB
+* refresh CS, 25 fF
 * In steady state VCMFB - VBCM = Vocm - VCM, so the loop puts Vocm at VCM to within the replica's
 * error.
 XCS1  A1 B1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 XCS2  A2 B2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * ---- REFRESH SWITCHES
-* LVT gates, W 1: tau < 0.1 ns on CS
+* LVT gates, tau < 0.1 ns
 * phi1: CS between VCM and VBCM
 XS1BN B1 P1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1BP B1 P1B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

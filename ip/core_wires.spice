@@ -1,7 +1,7 @@
 * core_wires: estimated wire loads on the core's inner nets, seen from the level that holds xcore
 
 * ---- PLATES
-cw_a1   xcore.xsamp.a1   VSS 6f   $ plate-a route to its switches and the OTA input, 30 um
+cw_a1   xcore.xsamp.a1   VSS 6f   $ plate a, 30 um
 cw_a3   xcore.xsamp.a3   VSS 6f
 cw_a11  xcore.xsamp.a11  VSS 6f
 cw_a33  xcore.xsamp.a33  VSS 6f
@@ -17,7 +17,7 @@ cw_vcmf xcore.VCMFB VSS 6f   $ CMFB to OTA, 30 um
 cw_vbcm xcore.VBCM  VSS 6f
 
 * ---- BOOTSTRAPS
-* each pair's bootstrap to its two switches, 60 um
+* bootstrap to both switches, 60 um
 cw_bst1 xcore.xsamp.t1   VSS 12f
 cw_bst3 xcore.xsamp.t3   VSS 12f
 cw_bsq1 xcore.xsamp.q1   VSS 12f

@@ -34,7 +34,7 @@ xnrp2 nrm2 en nrm1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xnrp3 kr es nrm2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- GATE DRIVERS
-* k, then the PMOS line (kb), then the NMOS line (e)
+* k to kb to e
 xdnbn enb kn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             ; 2 x Wp 40, ~220 fF
 xdnbp enb kn VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdnen en enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             ; 2 x Wn 16 and two NOR inputs

@@ -2,20 +2,20 @@
 .subckt ota VDD VSS VIP VIM VOP VON VCMFB VBCM IB
 
 * ---- BIAS FROM IB
-* unit NMOS source: W 4 L 1 per 10 uA, long for ro
+* unit NMOS source, 10 uA
 XMB0  IB   IB   VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* VBP: unit PMOS source W 5 L 0.5 per 10 uA
+* VBP, unit PMOS source
 XMB1  VBP  IB   VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB2  VBP  VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* VCN: NMOS diode at 30 uA/sq, 5 uA
+* VCN, 5 uA at 30 uA/sq
 * VCN sits about 0.4 V above the Vgs of BN's cascodes, so the replica's tail and sink see the Vds of
 * the main tail and sinks.
 XMB3  VCN  VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMB4  VCN  VCN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* VCP: PMOS diode at 10 uA/sq, 2.5 uA
+* VCP, 2.5 uA at 10 uA/sq
 XMB5  VCP  IB   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB6  VCP  VCP  VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VSN: 5 uA into 44 kohm, 0.22 V at tt
+* VSN, 0.22 V at tt
 * The booster sense levels are I*R on res_high_po, so they track the constant-gm bias, whose
 * current is set by the same kind of resistor.
 XMB7  VSN  VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -27,7 +27,7 @@ XRB1C RB1B RB1C VSS sky130_fd_pr__res_high_po w=0.35 l=6.895
 XRB1D RB1C RB1D VSS sky130_fd_pr__res_high_po w=0.35 l=6.895
 XRB1E RB1D RB1E VSS sky130_fd_pr__res_high_po w=0.35 l=6.895
 XRB1F RB1E VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=6.895
-* VSP: VDD - 0.22 V at tt
+* VSP, VDD - 0.22 V at tt
 XRB2A VDD  RB2A VSS sky130_fd_pr__res_high_po w=0.35 l=6.895
 XRB2B RB2A RB2B VSS sky130_fd_pr__res_high_po w=0.35 l=6.895
 XRB2C RB2B RB2C VSS sky130_fd_pr__res_high_po w=0.35 l=6.895
@@ -37,22 +37,22 @@ XRB2F RB2E VSP  VSS sky130_fd_pr__res_high_po w=0.35 l=6.895
 XMB8  VSP  IB   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- SIGNAL PATH
-* tail 180 uA, 18 unit fingers
+* tail, 180 uA
 XMT   TAIL IB   VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* input pair: LVT, W/L 72 for gm ~1.25 mS
+* LVT input pair, gm ~1.25 mS
 * L 0.5 keeps Cgs near 0.1 pF, so the feedback factor loses little.
 XM1   FM   VIP  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 m=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XM2   FP   VIM  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 m=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-* top sources 150 uA a side, 15 units
+* top sources, 150 uA
 XM3   FM   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM4   FP   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* PMOS cascodes: LVT, 60 uA at 1 uA/sq
+* LVT PMOS cascodes, 60 uA
 XM5   VON  GPM  FM  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM6   VOP  GPP  FP  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* NMOS cascodes: LVT, 60 uA at 1.5 uA/sq
+* LVT NMOS cascodes, 60 uA
 XM7   VON  GNM  SM  VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM8   VOP  GNP  SP  VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* bottom sinks 60 uA, gate on VCMFB
+* sinks on VCMFB, 60 uA
 * Narrow fingers keep their gate capacitance, about 45 fF a side, small against the CMFB's sense
 * capacitors.
 XM9   SM   VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -74,7 +74,7 @@ XMR3C VBCM VCN  RS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd
 * ---- BP BOOSTERS (PMOS CASCODES)
 * The sense node goes to the output-side input, so the booster inverts. With the top source fixing
 * the current the cascode is a follower, and a non-inverting booster would latch the outputs.
-* side M: tail 4 uA, gm ~50 uS
+* side M, tail 4 uA
 XBPT1 BPT1 IB   VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XBPA1 BPFA1 VSP BPT1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBPB1 BPFB1 FM  BPT1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -40,7 +40,7 @@ xsb33n b33 P1 SINP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd
 xsb33p b33 P1B SINP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ---- PLATE-B PHI2 SWITCHES (P2)
-xsr1n b1 P2 RESP VSS sky130_fd_pr__nfet_01v8_lvt w=26 l=0.35 ad=7.54 as=7.54 pd=52.58 ps=52.58      ; <= 300 ohm from 0.55 to 1.25 V
+xsr1n b1 P2 RESP VSS sky130_fd_pr__nfet_01v8_lvt w=26 l=0.35 ad=7.54 as=7.54 pd=52.58 ps=52.58      ; <= 300 ohm at ss_cold
 xsr1p b1 P2B RESP VDD sky130_fd_pr__pfet_01v8_lvt w=66 l=0.35 ad=19.14 as=19.14 pd=132.58 ps=132.58 ; Wp/Wn 2.5, worst near 0.95 V
 xsr3n b3 P2 RESN VSS sky130_fd_pr__nfet_01v8_lvt w=26 l=0.35 ad=7.54 as=7.54 pd=52.58 ps=52.58      ; as xsr1n
 xsr3p b3 P2B RESN VDD sky130_fd_pr__pfet_01v8_lvt w=66 l=0.35 ad=19.14 as=19.14 pd=132.58 ps=132.58
@@ -95,9 +95,9 @@ xrrnp RESN P1B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 p
 * below VDD.
 
 * pair C1, C11
-xms1 a1 g1 XM VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=1.45 as=2.9 pd=10.58 ps=21.16          ; ~210 ohm worst at ss_cold, shared drain on plate a
+xms1 a1 g1 XM VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=1.45 as=2.9 pd=10.58 ps=21.16          ; ~210 ohm, drain on plate a
 xms11 a11 g11 XP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=1.45 as=2.9 pd=10.58 ps=21.16       ; counterpart of xms1
-xcbt1 t1 bt1 sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43 mult=1                                      ; 0.55 pF, top plate on the boosted node
+xcbt1 t1 bt1 sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43 mult=1                                      ; top plate on the boosted node
 xmnb1 bt1 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58            ; low end to VSS while off
 xmpt1 t1 g1 VDD t1 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58               ; high end to VDD while off
 xmpt11 t1 g11 VDD t1 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -18,7 +18,7 @@
 * ---- CLOCK AND BIAS
 xclk   VDD VSS CLK P1E P1EB P1 P1B P2E P2EB P2 P2B STBS STBC clkgen
 
-* bias, 10 uA each to the OTA and preamp
+* bias, 10 uA a block
 xbias  VDD VSS IBOTA IBPRE bias
 
 * ---- SIGNAL PATH

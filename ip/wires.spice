@@ -7,11 +7,11 @@ cw_yp   xtrimp.y   VSS 6.5f
 
 * ---- ANALOG NETS
 * 0.2 fF per um, at least 5 fF a net
-cw_xm   XM    VSS 10f  $ OTA input: sampnet, trim bridge, OTA gate, 50 um
+cw_xm   XM    VSS 10f  $ OTA input, 50 um
 cw_xp   XP    VSS 10f
-cw_resp RESP  VSS 30f  $ residue: OTA, sampnet, CMFB, preamp, next stage, 150 um
+cw_resp RESP  VSS 30f  $ residue, 150 um
 cw_resn RESN  VSS 30f
-cw_sinp SINP  VSS 20f  $ input mux to sampnet and both comparators, 100 um
+cw_sinp SINP  VSS 20f  $ sampled input, 100 um
 cw_sinn SINN  VSS 20f
 cw_ibo  IBOTA VSS 20f  $ bias to OTA, 100 um
 cw_ibp  IBPRE VSS 20f  $ bias to preamp, 100 um
