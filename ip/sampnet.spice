@@ -2,7 +2,8 @@
 .subckt sampnet VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
 + SMP SMZ SMN SPP SPZ SPN
 
-* ---- capacitors: two 11.07 um square units each, the same area as one 15.66 um square (0.5 pF)
+* ---- CAPACITORS
+* two 11.07 um square units each, the area of one 15.66 um square (0.5 pF)
 xc1a a1 b1 sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07 ; 0.25 pF unit, c0 = plate a
 xc1b a1 b1 sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07 ; second unit, own mismatch draw
 xc3a a3 b3 sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07 ; 0.25 pF unit, c0 = plate a
