@@ -40,13 +40,18 @@ xcl2 resn 0 sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22
 xa vdd 0 sinp sinn xm xp resp resn refp refn vcm 0 vdd vdd 0 0 vdd 0 0 0 0 0 0 sampnet
 ia1 0 xa.a1 dc 0 ac 1
 ia11 0 xa.a11 dc 0 ac 1
+* the two units of one capacitor alone: the MIM's own value moves with the corner's cap setting
+* (+-11 %, about 60 fF), so it is measured here and not taken from the drawn area
+vcref cref 0 dc 0 ac 1
+xcref1 cref 0 sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07
+xcref2 cref 0 sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07
 .control
 set num_threads=1
 ac lin 1 1e6 1e6
 let w = 2*3.14159265e6
 let ctot1 = -1/(w*imag(v(xa.a1)))
 let ctot11 = -1/(w*imag(v(xa.a11)))
-let cmim = 2e-15*(15.66+0.15)^2
+let cmim = -imag(i(vcref))/w
 let cpa1_ff = (ctot1 - cmim)*1e15
 let cpa11_ff = (ctot11 - cmim)*1e15
 echo "cpa_c1_ff = $&cpa1_ff"
