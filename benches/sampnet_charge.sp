@@ -51,6 +51,13 @@ cqm qm 0 1p
 cqp qp 0 1p
 rqm qm 0 1e15
 rqp qp 0 1e15
+* the two units of C1 alone, stepped by 1 V at 1 ns: C1 at the corner's cap setting, not its drawn area
+vcref cref 0 pwl(0 0 1n 0 2n 1)
+xcref1 cref 0 sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07
+xcref2 cref 0 sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07
+fqr 0 qr vcref 1
+cqr qr 0 1p
+rqr qr 0 1e15
 
 xclk vdd 0 clk p1e p1eb p1 p1b p2e p2eb p2 p2b stbs stbc clkgen
 xmux vdd 0 inp inn refp refn vcm sinp sinn 0 0 inmux
@@ -82,9 +89,9 @@ xcn2 0 sinn 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps
 
 .control
 set num_threads=1
-save qm qp xm xsamp.g1 xsamp.g11 xsamp.g3 xsamp.g33
+save qm qp qr xm xsamp.g1 xsamp.g11 xsamp.g3 xsamp.g33
 tran 0.1n 605n 0 0.1n
-linearize qm qp xm xsamp.g1 xsamp.g11 xsamp.g3 xsamp.g33
+linearize qm qp qr xm xsamp.g1 xsamp.g11 xsamp.g3 xsamp.g33
 
 * conversions 1 and 2: CLK falls at 300 and 500 ns, rises at 400 and 600 ns. Each charge runs
 * from 299 ns (steady phi1) to 399.5 ns (end of phi2), and 200 ns later; index = t / 0.1 ns
@@ -98,8 +105,8 @@ while k < 2
 end
 
 * the bench's sense current leaves the OTA input, so the residue error is -dQ / C1 (C1 from its
-* drawn size, 2 fF/um^2 over 15.81 um square); the ideal residue step is 1 V
-let c1 = 2e-15*15.81^2
+* copy, 10 ns into the run); the ideal residue step is 1 V
+let c1 = abs(qr[100])*1e-12
 let charge_gain_err_pct = -(qd[1] - qd[0])*1e-12/c1/1.0*100
 let ig = 5995
 let gate_pair_mv = abs(v(xsamp.g1)[ig] - v(xsamp.g11)[ig])*1000
@@ -117,6 +124,10 @@ let fig[1] = gate_pair_mv
 let fig[2] = gate_boost_v
 if ( fig[0] ne fig[0] | fig[1] ne fig[1] | fig[2] ne fig[2] | gate_boost_v < 0.5 )
   echo "ERROR: a figure is not finite, or the switches never turned on"
+  quit 1
+end
+if ( c1 < 0.3e-12 | c1 > 0.7e-12 )
+  echo "ERROR: C1 copy read $&c1 F, not about 0.5 pF"
   quit 1
 end
 echo "charge_gain_err_pct = $&charge_gain_err_pct"
