@@ -59,9 +59,13 @@ crossings:
 	     for c in tomllib.load(open("$(CROSS_CONFIG)", "rb"))["corner"]]'; \
 	  for c in $(CROSSINGS); do echo; echo "## $$c"; for b in $(BLOCK_BENCHES); do \
 	    run=$(CROSS_RUNS)/$$c.$$b; rc=$$(cat $$run.rc 2>/dev/null || echo none); \
-	    grep -v '^Not a sign-off' $$run.log 2>/dev/null || echo "$$b $$c: no output"; \
+	    for log in $$run/spec/$$b/*/run.log; do [ -f $$log ] || continue; \
+	      figures=$$(grep -E '^[A-Za-z_][A-Za-z0-9_]* = [^ ]+$$' $$log | sed 's/ = /=/' | paste -sd ' '); \
+	      [ -z "$$figures" ] || echo "$$b $$(basename $$(dirname $$log)): $$figures"; \
+	    done; \
+	    grep -v -e '^Not a sign-off' -e "^$$b $$c[^:]*: [A-Za-z_][A-Za-z0-9_]*=" $$run.log 2>/dev/null; \
 	    if [ "$$rc" != 0 ]; then \
-	      if [ "$$rc" = 1 ] && grep -q '^row .*, missed on' $$run.log && \
+	      if [ "$$rc" = 1 ] && grep -q '^row .*, missed' $$run.log && \
 	         ! grep -q -e ': ngspice' -e 'not measured' -e 'ERROR' $$run.log; \
 	      then echo "MISSED: $$b $$c (rows above)"; else echo "FAILED: $$b $$c (exit $$rc)"; fi; \
 	    fi; \
