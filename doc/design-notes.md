@@ -142,6 +142,20 @@ each block's list. Figures name the bench and corner that made them (schematic, 
     channel of the plate-a switches peaks at 1.50 V (ss_cold), 1.59 V (ff_cold) and 1.62 V (ff_hot),
     with X between 0.75 and 1.11 V in phi2 (scratch copy of the gain bench with these nodes saved).
 
+- **sampnet_phi1 read the plate-a parasitic as 77.5 fF at ss_cold and -52.7 fF at ff_hot_1v7**
+  (crossings run). Cause: the bench subtracted a nominal MIM value, one 15.66 um square at
+  2 fF/um^2 (0.4999 pF), from plate a's capacitance. The capacitor is now two 11.07 um units, and
+  its value follows the corner's cap setting (504 fF at tt, 571 fF with capacitors high, 441 fF
+  low). Fix: a copy of the two units on its own AC source, in the same analysis, gives the value to
+  subtract. The parasitic now reads 6.03 fF at tt and 5.6 to 7.6 fF at the crossings. In a scratch
+  copy one more unit on plate a raised the figure by half the copy's value, within 0.01 fF, at tt,
+  ss_cold and ff_hot_1v7. The old reading at tt (9.68 fF) had counted the 3.6 fF that the two-unit
+  change added to the MIM itself.
+- **sampnet_charge divided the charge error by C1's drawn area**, 13 % off with capacitors high or
+  low. Fix: C1 is read from a copy of its two units stepped by 1 V in the same transient, and the
+  deck fails if that reads outside 0.3 to 0.7 pF. charge_gain_err_pct went from 0.00919 to
+  0.00805 % at ss_cold, from 0.00467 to 0.00530 % at ff_hot and from 0.00531 to 0.00528 % at tt.
+
 ## Sub-ADC and calibration front end (strongarm, refladder, preamp, declogic)
 
 - **declogic `dp` = `DP`**: see the stage notes above.
@@ -251,3 +265,67 @@ track a net in each channel and metal3 risers. Figures below are from the C-only
   without shields 15 to 35 fF. The OTA needs a compact layout of its own, each booster beside its
   cascode, before the stage benches can run on the extraction; until then they run on the
   schematic and the extracted rows stay in signoff/pending.
+
+## Corner crossings
+
+We ran each block's shortest bench once at six crossings of the supply, temperature and passive
+ranges (`make crossings`, configuration benches/crossings.toml, schematic, no mismatch samples,
+64 CPU-minutes): ss_cold as the slow-cold crossing, ff at 85 C and 1.7 V with resistors and
+capacitors low (ff_hot_1v7), ss at 1.7 V with resistors and capacitors low at -40 C and 85 C
+(ss_rc_low_cold, ss_rc_low_hot), and ff at 1.9 V with resistors and capacitors high at -40 C and
+85 C (ff_rc_high_cold, ff_rc_high_hot). The configuration holds each block's own budget as a row,
+so every miss is printed beside its figures in results/crossings.txt. Every block works at every
+crossing. The misses are in the OTA at ss_rc_low_hot, the bootstrapped switch at 1.2 V, the preamp,
+and a trim range that its bench cannot see. Main figures:
+
+| figure (budget) | ss_cold | ff_hot_1v7 | ss_rc_low_cold | ss_rc_low_hot | ff_rc_high_cold | ff_rc_high_hot |
+|---|---|---|---|---|---|---|
+| clkgen nonoverlap12_ns (>= 1) | 1.71 | 1.10 | 1.37 | 1.20 | 1.39 | 1.35 |
+| clkgen clk_p2_ns (<= 3) | 2.89 | 2.02 | 2.51 | 2.35 | 2.22 | 2.21 |
+| comparator t_dec_ns (<= 2) | 0.59 | 0.41 | 0.59 | 0.59 | 0.33 | 0.36 |
+| comparator ladder_ua (<= 10) | 7.18 | 8.82 | 9.58 | 9.02 | 7.02 | 6.61 |
+| ota gm_ms (>= 1.1) | 1.24 | 1.56 | 1.65 | 1.63 | 1.21 | 1.20 |
+| ota a0_db at +-0.35 V (>= 80) | 91.9 | 80.7 | 91.0 | **78.4** | 98.5 | 98.0 |
+| ota i_ota_ua (<= 450) | 245 | **481** | 359 | **526** | 245 | 344 |
+| loop pm_deg (>= 60) | 87.9 | 84.1 | 86.3 | 84.9 | 86.7 | 86.0 |
+| loop cm_pm_deg (>= 45) | 91.1 | 90.2 | 90.7 | 91.1 | 90.0 | 90.4 |
+| switch ron_12_ohm (<= 300) | 212 | **321** | 229 | **375** | 144 | 241 |
+| sampnet_phi1 cpa_c1_ff (<= 25) | 6.36 | 6.56 | 6.36 | 7.56 | 5.55 | 6.48 |
+| sampnet_charge charge_gain_err_pct (+-0.015) | 0.0080 | 0.0048 | 0.0104 | 0.0063 | 0.0050 | 0.0040 |
+| startup iref_pct, both ramps (98 to 102) | 99.99 to 100 | 100 | 100 to 100.01 | 100 | 100 | 100 to 100.01 |
+| startup ibias_total_ua (<= 60) | 28.7 | 51.3 | 41.6 | 56.8 | 27.6 | 36.1 |
+| preamp gain_vv (>= 300) | 347 | **190** | **236** | **205** | 399 | **283** |
+| preamp ioff_na (<= 10) | 8.08 | 1.46 | 4.26 | 1.44 | **10.59** | 3.35 |
+
+The causes, from scratch checks with the sign-off corners added to a copy of the configuration:
+
+- **OTA A0 78.4 dB at ss_rc_low_hot.** The constant-gm bias gives 14.1 uA there (9.7 uA at tt), so
+  the folded branch carries 45 % more current, and at 1.258 V out the PMOS cascode keeps 0.16 V of
+  source-drain voltage (operating point of the ota bench), below its saturation voltage. The stage's
+  gain error there is 0.0028 % (gain bench), so the loss does not reach the gain row. The same
+  current puts the OTA at 526 uA (481 uA at ff_hot_1v7). Not mended, because the OTA is in the
+  drawn core.
+- **Bootstrapped plate-a switch 375 ohm at 1.2 V (ss_rc_low_hot).** The sign-off corner ss_hot
+  misses too (350 ohm, switch bench), because the switch is worst when hot and not at ss_cold,
+  where its budget was set. With capacitors low the bootstrap lifts the gate less (gate_boost_v
+  1.395 V against 1.454 V at ss_hot, sampnet_charge). X stays between 0.75 and 1.11 V in phi2,
+  where the switch is 251 ohm or less, and the settle bench reads 0.0018 % at ss_rc_low_hot and
+  0.00075 % at ff_hot_1v7 (limit 0.05 %). Not mended, because the switch is in the drawn core.
+- **Preamp gain 190 to 283 when hot or at low supply.** This is the preamp's known shortfall
+  (stage 2's output resistance). Its off current of 10.59 nA at ff_rc_high_cold is not
+  consumption: the bench takes the magnitude of the supply current from 150 to 195 ns, where it
+  flows back into VDD after P2's rise. Over a whole cycle the preamp draws 1.73 nA there.
+- **The trim's step and range follow the capacitor corner, unseen by trim_step.** That bench
+  scales the bridge node's step by Cb's drawn area and divides by C33's, so it reads 0.051 % at
+  every corner. The kit's MIM model adds a fixed edge to each side, which moves the 1.5 um bridge
+  capacitor by -21 to +25 % and the 11.07 um units of C33 by -12.5 to +13.4 %. The charge into X,
+  integrated and divided by the C33 pair measured at the corner, gives:
+
+  | capacitors | step (%) | code 0 (%) | code 31 (%) | corners |
+  |---|---|---|---|---|
+  | typical | 0.0505 | -0.807 | +0.757 | tt |
+  | high | 0.0556 | -0.888 | +0.833 | ss_cold, ff_rc_high_hot |
+  | low | 0.0455 | -0.729 | +0.683 | ff_hot, ff_hot_1v7, ss_rc_low_cold |
+
+  With capacitors low (every ff sign-off corner too) the range misses -0.8 % to +0.75 %, so a ratio
+  moved by +0.7 % leaves the calibration almost no room. Not mended, because a fix resizes the trim.
