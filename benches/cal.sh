@@ -1,5 +1,4 @@
 #!/bin/bash
-# The cal bench: benches/cal.sp with the ratio moved up and down, two ngspice runs side by side.
 set -euo pipefail
 
 dir=${SIGNOFF_DIR:?run by signoff (signoff sim signoff/micresidue.toml cal)}
@@ -8,8 +7,8 @@ cosim=$root/build/cosim/calctl_cosim.so
 [ -f "$cosim" ] || { echo "cal.sh: error: $cosim is missing (make cosim)" >&2; exit 1; }
 
 # DECKS
-# The sign-off header (models, corner, seed) and netlist (the listed cells) come first; the stage
-# wiring follows without its own includes of the cells, and with its wire loads read in.
+# The stage's own includes of the cells are dropped, since the sign-off netlist holds them (extracted
+# ones once a block is drawn); its wire loads are read in where it includes them.
 deck() {
     echo "micresidue cal bench, ratio $1"
     echo ".include $SIGNOFF_HEADER"
@@ -23,17 +22,22 @@ deck() {
 }
 
 # RUNS
-declare -A ratio=([up]=0.007 [dn]=-0.007) pid
+# side by side, or one after the other with CAL_JOBS=1 (for many seeds on few cores)
+declare -A ratio=([up]=0.007 [dn]=-0.007) pid status
 for run in up dn; do
     mkdir -p "$dir/$run"
     deck "${ratio[$run]}" > "$dir/$run/cal.sp"
     ( cd "$dir/$run" && TIMEFORMAT="%U %S" && { time ngspice -b cal.sp > ngspice.log 2>&1; } 2> cpu.txt ) &
     pid[$run]=$!
+    if [ "${CAL_JOBS:-2}" = 1 ]; then wait "${pid[$run]}" && status[$run]=0 || status[$run]=$?; fi
+done
+for run in up dn; do
+    [ -n "${status[$run]:-}" ] || { wait "${pid[$run]}" && status[$run]=0 || status[$run]=$?; }
 done
 
 failed=0
 for run in up dn; do
-    if ! wait "${pid[$run]}"; then
+    if [ "${status[$run]}" != 0 ]; then
         echo "cal.sh: error: ngspice failed in the $run run, see $dir/$run/ngspice.log" >&2
         failed=1
     elif grep -Eq "^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|no such vector" "$dir/$run/ngspice.log"; then
