@@ -38,7 +38,8 @@ corners: $(COSIM)
 	  done; done; } | tee results/corners.txt
 
 # the mismatch run at tt: gain on CI's 30 fixed seeds, and the calibration on the first SEEDS of
-# them (both ratio runs each), every seed's code and remaining error recorded, failures too
+# them (both ratio runs each), every seed's code and remaining error recorded, failures too; signoff
+# sim also runs the cal rows' own plain tt point, recorded as "tt"
 SEEDS      ?= 10
 GAIN_SEEDS ?= 30
 CAL_OUT    := build/signoff/micresidue.sim.cal/spec/cal
@@ -49,7 +50,7 @@ mc: $(COSIM)
 	    $(SIM) gain --corner tt --samples $(GAIN_SEEDS) 2>&1 || echo "FAILED: gain mismatch run"; fi; \
 	  $(SIM) cal --corner tt --samples $(SEEDS) -j 1 2>&1 || echo "FAILED: cal mismatch run"; \
 	  for log in $(CAL_OUT)/*/command.log; do \
-	    echo "## $$(basename $$(dirname $$log))"; \
+	    echo "## $$(head -1 $$(dirname $$log)/header.spice | cut -c3-)"; \
 	    grep -h "^# up\|^# dn\|^refterm_err_pct\|^cal_cycles\|^cal_code\|^cal_sat" $$log || echo "FAILED: no figures"; \
 	  done; \
 	} | tee results/mc.txt

@@ -8,7 +8,7 @@
 * (stage 1: tail current x load resistor; stage 2: VDD - Vsg of its loads), so a common-mode
 * drift of stage 1's outputs between conversions A and B is rejected by stage 2's pair, and the
 * overload at the start of B's phi2 moves no common mode that has to be recovered.
-* Autozero, closed while AZ and P2E (and EN), until the release timer opens it about 65 ns into phi2:
+* Autozero, closed while AZ and P2E (and EN), until the release timer opens it 48 to 80 ns into phi2:
 *   stage 1: its gates to VCM; Cin stores (VIP - VCM), stage 1's offset appears amplified at
 *            its output and is stored on Cc (output offset storage);
 *   stage 2: each gate shorted to its own (inverting) drain, so Cc also holds stage 2's offset
@@ -51,10 +51,10 @@ xp_i3 ins insb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 * az1 float low (stage 2 switches off) and az1b low (stage 1 gates to VCM, harmless while off).
 * header: W 2 / L 0.5, carries only the gates' switching current
 xp_hdz vddz enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Release timer: the autozero opens rel_ns after P2E rises (about 65 ns), not on P2E's fall. The next
-* stage's sampling switch kicks the residue by about 50 mV at P2E's fall, and an autozero opening
-* then stored about 7 mV of it (cal_null bench, tt); the residue is settled long before.
-* rel charges from p2ez (P2E on the switched supply, so the timer rests while off) through 410 kohm
+* Release timer: open the autozero 48 to 80 ns after P2E rises, not on P2E's fall. The next stage's
+* sampling switch kicks the residue by about 50 mV at P2E's fall, and an autozero opening then stored
+* about 7 mV of it (cal_null bench, tt); the residue is settled long before.
+* rel charges from p2ez (P2E on the switched supply, so the timer rests while off) through 350 kohm
 * into 0.3 pF and is cleared in phi1; relb = not rel
 xn_p2eb p2eb P2E VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_p2eb p2eb P2E vddz VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

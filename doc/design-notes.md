@@ -117,6 +117,30 @@ each block's list. Figures name the bench and corner that made them (schematic, 
   when hot), recovery 46.6 ns at ss_cold (about 40 available). A cascode has little headroom at 1.7 V;
   a lower stage-2 current trades recovery for gain.
 
+## Preamp, third cut
+
+- **The autozero opened into the next stage's kick.** In the cal null bench (tt) the preamp's
+  output sat at its clamp, -828 mV, in every B, for residues only 0.47 mV apart: its input carried
+  about 7 mV that the residues did not. The next stage's sampling switch opens on P2E's fall and
+  moves the residue by about 50 mV within 0.3 ns; the autozero, opening two gate delays after P2E,
+  stored part of that, while B's comparison at STBC sees the residue before the kick. Fix: a timer
+  (350 kohm of res_high_po into 0.3 pF from P2E's rise, cleared in phi1) opens the autozero while the
+  residue is settled: 61 ns into phi2 at tt, 80 ns at ss_cold, 48 ns at ff_hot (preamp bench); P2E's
+  fall still opens it should the timer not have run out.
+- **Stage 1 had not recovered when the timer opened the autozero** (first try, 57 ns at tt): offset
+  337 uV, as stage 1 settles from A's overload with its load and Cc (about 9 ns). Fix: three times
+  the stage-1 current into a third of the load resistance (gain about 10, time constant about 3 ns):
+  28 uV at tt.
+- **Off current -16 nA at tt** with the timer charged from P2E directly: its node kept charging
+  through the idle cycles and coupled into the supply. Fix: the timer runs from P2E on the switched
+  supply: 0.4 to 1.3 nA (tt to ff_hot).
+- **Longer stage-2 loads lowered the gain** (W 16 / L 4 and a 1.5 Mohm sense, tried for gain): 200 at
+  tt, recovery 76 ns at ss_cold. Reverted.
+- **Still open** (preamp bench): gain 233 (tt), 283 (ss_cold), 162 (ff_hot) against 300; recovery
+  40.8 ns at ss_cold against 40; offset 122 uV at ff_hot (0.010 % of K). The cal bench meets
+  refterm_cal without them at tt, ss_cold, ss_hot and ff_cold; it has no mismatch, so the latch's
+  offset, which the gain must divide, shows only in `make mc`.
+
 ## Calibration, first whole run (sign-off run, schematic, five corners)
 
 - **With the counterpart ratio moved by +0.7 %, the search ends at code 0 (sat) at every corner**,
@@ -133,3 +157,75 @@ each block's list. Figures name the bench and corner that made them (schematic, 
 - **The whole-stage benches take long**: about 2 minutes of CPU per simulated microsecond (~700
   transistors); the sign-off run of the five corners and 30 seeds took 90 minutes on 8 cores, the
   calibration bench (two calibrations from a supply ramp, 19 us) about 75 minutes of it.
+
+## Calibration, second cut (schematic, five corners)
+
+- **A majority of three could not reach one failure in 1000** (second review of the plan, case A1).
+  calctl now decides steps 8, 4, 2 and 1 on one vote each and the redundant 1 and the final
+  keep-or-lower step on majorities of five: 38.25 cycles from reset release to done in the logic
+  test (Icarus) and in the cal bench at every corner run.
+- **The ratio steps were +0.77 to +0.97 %, not 0.7 %.** The bench MIMs (1.323 um square, 3.5 fF on
+  paper) were sized without the kit's edge term sw_cap_mim_dw (0.15 um, 0.245 um at cap high, 0.055
+  um at cap low), and the 0.01 um "no capacitor" of the other pair still added 0.002 to 0.026 %. Fix:
+  the side is computed from sw_cap_mim_dw, so each run moves C33/C1 by exactly +0.700 or -0.700 % at
+  every cap corner (3.499 fF and 3.524 fF at tt), and each run's deck holds only its own pair.
+- **Every decision went down**: the preamp stored the next stage's kick (see the preamp's third cut).
+- **The autozero closed again for 0.3 ns at the start of B.** Cal bench at tt with the timer: codes 0
+  and 19 for +0.7 and -0.7 % (-0.07 and -0.52 % left). The logic's edges reached the stage 2.3 ns
+  after CLK's (XSPICE's 1 ns default delay in the adc_bridge and in d_cosim), so pre_az fell as P2E
+  rose in B, when the preamp's input is 0.6 V away from the stored residue; that moved the stored
+  charge by the equivalent of 6 mV of residue. Fix: pre_az is loaded with the input mode on CLK's
+  rise and spans A's phi1 and phi2, so none of its edges lies near a P2E rise for any logic delay
+  below half a period; the bench's bridge and model delays are 0.1 and 0.2 ns, as a flip-flop's
+  clock-to-output. Then: codes 1 and 29, -0.019 and -0.020 % left (cal bench, tt).
+- **The null at mid code is set by the gain error.** Cal null bench (schematic, code 16): the figure's
+  null is K / (G / 2) - 1 at the transitions, with G the D = 0 slope between them; K itself stays
+  within 0.02 % of its drawn value at every corner, so what moves the null is the gain error of
+  finding R1, which the sampling network's fix addresses. No re-centring of the trim is needed.
+- **The calibration nulls a different quantity from the figure.** It compares the residue at Vin =
+  +Vref, taken through the input mux's reference path, with the one at Vin = 0: a chord of the
+  transfer curve, where the figure uses the D = 0 slope at +-Vref/4. Since the gain error follows
+  Vin and the sampled value depends on the input path's source (finding R1), the two nulls part: the
+  static column below, which the calibration leaves on the figure. Through the signal input the
+  chord read a further 0.03 to 0.04 % higher at tt, ss_cold, ss_hot and ff_hot (first probe runs), so
+  the path's part is of the same order. The preamp reads the calibration's null to within 0.002 %,
+  except 0.010 % at ff_cold. The half step measures -0.023 to -0.028 % (design -0.025 %).
+
+  | corner | G/2 - 1 | K - 1 | null (figure) | calibration's null | static | through the preamp |
+  |---|---|---|---|---|---|---|
+  | tt | -0.025 % | +0.008 % | +0.032 % | +0.045 % | +0.013 % | +0.047 % |
+  | ss_cold | +0.007 % | -0.007 % | -0.015 % | -0.011 % | +0.004 % | -0.013 % |
+  | ss_hot | -0.043 % | -0.006 % | +0.044 % | +0.068 % | +0.025 % | +0.069 % |
+  | ff_cold | -0.008 % | +0.019 % | +0.027 % | -0.003 % | -0.031 % | +0.007 % |
+  | ff_hot | -0.105 % | -0.013 % | +0.107 % | +0.204 % | +0.097 % | (preamp at its clamp) |
+
+- **The first run's "+0.2 % null" was the bench's step and the preamp**, not the stage: with steps of
+  +0.77 to +0.97 % and every decision down, the +0.7 % run ended at code 0 with what the step left
+  over. No wider trim range is needed for +-0.7 %.
+- **Calibration after the fixes** (cal bench, schematic, reference noise seeded, ratio moved by
+  +0.7 % and -0.7 %; code and error left at the worse transition of each run):
+
+  | corner | +0.7 % run | -0.7 % run | refterm_err_pct | cal_cycles | CPU s (up, dn) |
+  |---|---|---|---|---|---|
+  | tt | 1, -0.019 % | 29, -0.020 % | 0.020 | 38.25 | 871, 881 |
+  | ss_cold | 4, +0.026 % | 29, +0.011 % | 0.026 | 38.25 | 1042, 977 |
+  | ss_hot | 3, +0.021 % | 27, -0.050 % | 0.050 | 38.25 | 918, 885 |
+  | ff_cold | 1, +0.054 % | 31 (sat), -0.004 % | 0.054 | 38.25 | 1104, 1074 |
+  | ff_hot | 0 (sat), +0.089 % | 27, -0.103 % | 0.103 (missed) | 38.25 | 931, 981 |
+
+  ff_hot misses by the static term: the -0.7 % run ends on the calibration's own null and leaves
+  the figure 0.10 % low, and the +0.7 % run needs -0.90 % (its null +0.20 %), beyond code 0. Both
+  follow from the gain error's dependence on Vin, so this row waits for the sampling network's fix
+  (finding R1). The -0.7 % run at ff_cold ends at code 31 (sat), the nearest at cap low, where the
+  trim step is smaller, with -0.004 % left.
+- **KLU, a 1 ns step and a 1 ns output step move no figure.** The +0.7 % calibration at tt without
+  them (SPARSE, 0.2 ns maximum step, 0.1 ns output) chose the same code with the same error
+  (-0.0192 %) in 1661 s of CPU against 871 s; the cal null bench moved by at most 0.0002 % at tt and
+  ff_hot (359 s against 164 s at tt).
+- **The cal bench still takes about 15 CPU-minutes a calibration at tt** (871 and 881 s, with six
+  to eight other runs on the eight cores), against the 9 aimed at; the five corners took 161
+  CPU-minutes. The record is 8.8 us (150 ns ramp, reset at 250 ns, 38.25 cycles, four conversions),
+  of which the calibration itself costs about 40 % more a microsecond than the start-up wait, with
+  the preamp and the comparator switching. Looser tolerances would save more (reltol 1e-4: -58 % on
+  the first 3 us) but the precision decks keep reltol at 1e-5; vntol and abstol at their defaults
+  saved 21 % alone and nothing on top of the 1 ns output step, and gear integration cost 18 %.
