@@ -42,13 +42,14 @@ corners: $(COSIM)
 # sim also runs the cal rows' own plain tt point, recorded as "tt"
 SEEDS      ?= 10
 GAIN_SEEDS ?= 30
+MC_JOBS    ?= 2          # runs at once, each of two ngspice processes unless CAL_JOBS=1
 CAL_OUT    := build/signoff/micresidue.sim.cal/spec/cal
 mc: $(COSIM)
 	mkdir -p results
 	@{ echo "# make mc SEEDS=$(SEEDS) GAIN_SEEDS=$(GAIN_SEEDS): signoff sim of the gain and cal benches at tt, mismatch seeds 1 to N, schematic; $$(date -u +%F)"; \
 	  if [ $(GAIN_SEEDS) -gt 0 ]; then \
 	    $(SIM) gain --corner tt --samples $(GAIN_SEEDS) 2>&1 || echo "FAILED: gain mismatch run"; fi; \
-	  $(SIM) cal --corner tt --samples $(SEEDS) -j 1 2>&1 || echo "FAILED: cal mismatch run"; \
+	  $(SIM) cal --corner tt --samples $(SEEDS) -j $(MC_JOBS) 2>&1 || echo "FAILED: cal mismatch run"; \
 	  for log in $(CAL_OUT)/*/command.log; do \
 	    echo "## $$(head -1 $$(dirname $$log)/header.spice | cut -c3-)"; \
 	    grep -h "^# up\|^# dn\|^refterm_err_pct\|^cal_cycles\|^cal_code\|^cal_sat" $$log || echo "FAILED: no figures"; \
