@@ -187,7 +187,7 @@ each block's list. Figures name the bench and corner that made them (schematic, 
   transfer curve, where the figure uses the D = 0 slope at +-Vref/4. Since the gain error follows
   Vin and the sampled value depends on the input path's source (finding R1), the two nulls part: the
   static column below, which the calibration leaves on the figure. Through the signal input the
-  chord read a further 0.03 to 0.04 % higher at tt, ss_cold, ss_hot and ff_hot (first probe runs), so
+  chord read a further 0.02 to 0.04 % higher at tt, ss_cold, ss_hot and ff_hot (first probe runs), so
   the path's part is of the same order. The preamp reads the calibration's null to within 0.002 %,
   except 0.010 % at ff_cold. The half step measures -0.023 to -0.028 % (design -0.025 %).
 
@@ -210,7 +210,7 @@ each block's list. Figures name the bench and corner that made them (schematic, 
   | tt | 1, -0.019 % | 29, -0.020 % | 0.020 | 38.25 | 871, 881 |
   | ss_cold | 4, +0.026 % | 29, +0.011 % | 0.026 | 38.25 | 1042, 977 |
   | ss_hot | 3, +0.021 % | 27, -0.050 % | 0.050 | 38.25 | 918, 885 |
-  | ff_cold | 1, +0.054 % | 31 (sat), -0.004 % | 0.054 | 38.25 | 1104, 1074 |
+  | ff_cold | 1, +0.054 % | 31 (sat), -0.004 % | 0.054 | 38.25 | 1086, 1037 |
   | ff_hot | 0 (sat), +0.089 % | 27, -0.103 % | 0.103 (missed) | 38.25 | 931, 981 |
 
   ff_hot misses by the static term: the -0.7 % run ends on the calibration's own null and leaves
@@ -223,7 +223,7 @@ each block's list. Figures name the bench and corner that made them (schematic, 
   (-0.0192 %) in 1661 s of CPU against 871 s; the cal null bench moved by at most 0.0002 % at tt and
   ff_hot (359 s against 164 s at tt).
 - **The cal bench still takes about 15 CPU-minutes a calibration at tt** (871 and 881 s, with six
-  to eight other runs on the eight cores), against the 9 aimed at; the five corners took 161
+  to eight other runs on the eight cores), against the 9 aimed at; the five corners took 160
   CPU-minutes. The record is 8.8 us (150 ns ramp, reset at 250 ns, 38.25 cycles, four conversions),
   of which the calibration itself costs about 40 % more a microsecond than the start-up wait, with
   the preamp and the comparator switching. Looser tolerances would save more (reltol 1e-4: -58 % on
