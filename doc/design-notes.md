@@ -216,6 +216,30 @@ each block's list. Figures name the bench and corner that made them (schematic, 
   when hot), recovery 46.6 ns at ss_cold (about 40 available). A cascode has little headroom at 1.7 V;
   a lower stage-2 current trades recovery for gain.
 
+## Preamp, third cut
+
+- **The autozero opened into the next stage's kick.** In the cal null bench (tt) the preamp's
+  output sat at its clamp, -828 mV, in every B, for residues only 0.47 mV apart: its input carried
+  about 7 mV that the residues did not. The next stage's sampling switch opens on P2E's fall and
+  moves the residue by about 50 mV within 0.3 ns; the autozero, opening two gate delays after P2E,
+  stored part of that, while B's comparison at STBC sees the residue before the kick. Fix: a timer
+  (350 kohm of res_high_po into 0.3 pF from P2E's rise, cleared in phi1) opens the autozero while the
+  residue is settled: 61 ns into phi2 at tt, 80 ns at ss_cold, 48 ns at ff_hot (preamp bench); P2E's
+  fall still opens it should the timer not have run out.
+- **Stage 1 had not recovered when the timer opened the autozero** (first try, 57 ns at tt): offset
+  337 uV, as stage 1 settles from A's overload with its load and Cc (about 9 ns). Fix: three times
+  the stage-1 current into a third of the load resistance (gain about 10, time constant about 3 ns):
+  28 uV at tt.
+- **Off current -16 nA at tt** with the timer charged from P2E directly: its node kept charging
+  through the idle cycles and coupled into the supply. Fix: the timer runs from P2E on the switched
+  supply: 0.4 to 1.3 nA (tt to ff_hot).
+- **Longer stage-2 loads lowered the gain** (W 16 / L 4 and a 1.5 Mohm sense, tried for gain): 200 at
+  tt, recovery 76 ns at ss_cold. Reverted.
+- **Still open** (preamp bench): gain 233 (tt), 283 (ss_cold), 162 (ff_hot) against 300; recovery
+  40.8 ns at ss_cold against 40; offset 122 uV at ff_hot (0.010 % of K). The cal bench meets
+  refterm_cal without them at tt, ss_cold, ss_hot and ff_cold; it has no mismatch, so the latch's
+  offset, which the gain must divide, shows only in `make mc`.
+
 ## Calibration, first whole run (sign-off run, schematic, five corners)
 
 - **With the counterpart ratio moved by +0.7 %, the search ends at code 0 (sat) at every corner**,
@@ -233,116 +257,74 @@ each block's list. Figures name the bench and corner that made them (schematic, 
   transistors); the sign-off run of the five corners and 30 seeds took 90 minutes on 8 cores, the
   calibration bench (two calibrations from a supply ramp, 19 us) about 75 minutes of it.
 
-## Core layout (layout/core.tcl)
+## Calibration, second cut (schematic, five corners)
 
-We draw the core from its schematic: each device is a kit device cell from Magic's generator,
-placed in an NMOS row above a lower channel and a PMOS row below an upper channel, with one metal2
-track a net in each channel and metal3 risers. Figures below are from the C-only extraction
-(`signoff extract signoff/core.toml core`) and from `signoff sim signoff/micresidue.toml BENCH
---corner tt` with the core's layout key set on a scratch copy.
+- **A majority of three could not reach one failure in 1000** (second review of the plan, case A1).
+  calctl now decides steps 8, 4, 2 and 1 on one vote each and the redundant 1 and the final
+  keep-or-lower step on majorities of five: 38.25 cycles from reset release to done in the logic
+  test (Icarus) and in the cal bench at every corner run.
+- **The ratio steps were +0.77 to +0.97 %, not 0.7 %.** The bench MIMs (1.323 um square, 3.5 fF on
+  paper) were sized without the kit's edge term sw_cap_mim_dw (0.15 um, 0.245 um at cap high, 0.055
+  um at cap low), and the 0.01 um "no capacitor" of the other pair still added 0.002 to 0.026 %. Fix:
+  the side is computed from sw_cap_mim_dw, so each run moves C33/C1 by exactly +0.700 or -0.700 % at
+  every cap corner (3.499 fF and 3.524 fF at tt), and each run's deck holds only its own pair.
+- **Every decision went down**: the preamp stored the next stage's kick (see the preamp's third cut).
+- **The autozero closed again for 0.3 ns at the start of B.** Cal bench at tt with the timer: codes 0
+  and 19 for +0.7 and -0.7 % (-0.07 and -0.52 % left). The logic's edges reached the stage 2.3 ns
+  after CLK's (XSPICE's 1 ns default delay in the adc_bridge and in d_cosim), so pre_az fell as P2E
+  rose in B, when the preamp's input is 0.6 V away from the stored residue; that moved the stored
+  charge by the equivalent of 6 mV of residue. Fix: pre_az is loaded with the input mode on CLK's
+  rise and spans A's phi1 and phi2, so none of its edges lies near a P2E rise for any logic delay
+  below half a period; the bench's bridge and model delays are 0.1 and 0.2 ns, as a flip-flop's
+  clock-to-output. Then: codes 1 and 29, -0.019 and -0.020 % left (cal bench, tt).
+- **The null at mid code is set by the gain error.** Cal null bench (schematic, code 16): the figure's
+  null is K / (G / 2) - 1 at the transitions, with G the D = 0 slope between them; K itself stays
+  within 0.02 % of its drawn value at every corner, so what moves the null is the gain error of
+  finding R1, which the sampling network's fix addresses. No re-centring of the trim is needed.
+- **The calibration nulls a different quantity from the figure.** It compares the residue at Vin =
+  +Vref, taken through the input mux's reference path, with the one at Vin = 0: a chord of the
+  transfer curve, where the figure uses the D = 0 slope at +-Vref/4. Since the gain error follows
+  Vin and the sampled value depends on the input path's source (finding R1), the two nulls part: the
+  static column below, which the calibration leaves on the figure. Through the signal input the
+  chord read a further 0.02 to 0.04 % higher at tt, ss_cold, ss_hot and ff_hot (first probe runs), so
+  the path's part is of the same order. The preamp reads the calibration's null to within 0.002 %,
+  except 0.010 % at ff_cold. The half step measures -0.023 to -0.028 % (design -0.025 %).
 
-- **Plate-a parasitics did not match between main and counterpart.** With all devices in one pair
-  of rows, the static parasitics of the plates differed by Cp1 - Cp11 + Cp3 - Cp33 = -8.45 fF, which
-  would put about 0.4 % into the signal gain. Fix: the plate-a switches of one side and its row of
-  capacitors (C1 C33 C33 C1 between dummies) are one cell, placed twice, the second time mirrored;
-  the mirrored row reads C11 C3 C3 C11. The difference is now 0.000 fF, and no plate-a lane runs
-  beside another capacitor's bottom plate (alternate units are mirrored, so top plates face top
-  plates across each gap).
-- **XP ran 44 fF beside P2B and 24 fF beside plate b of C3** in the shared lower channel, while XM
-  did not: a clock step on one OTA input only. Fix: the OTA is a cell of its own between the two
-  plate-a cells, reached by short metal4 bridges; XM and XP run on tracks of their own at the far
-  edge of the OTA's channel, with a supply shield beside each. Their clock couplings are now equal
-  (P2B 0.71 fF on each).
-- **The extracted stage lost 1.1 % of gain at tt**, with the residue still moving by 1.5 mV late
-  in phi2. Cause: neighbouring tracks coupled the OTA's booster outputs to each other and to the
-  folding nodes (gpm to gpp 29 fF, gpm to fp 26 fF) and the CMFB's sense node to one output only
-  (VCMFB to RESN 44 fF, to RESP 4 fF). A supply shield after every channel row cured the coupling
-  (gain error 0.033 % at tt) but loaded each booster output with about 90 fF, and the residue then
-  missed 0.05 % at 40 ns by far (0.47 % at tt, 11.6 % at ss_hot). Fix: the OTA's rows in regions,
-  each gain booster beside the cascode it drives and the node it senses, M side left and P side
-  right of the input pair. The booster outputs now carry 15 to 25 fF and couple to each other by
-  less than 1 fF, without shields.
-- **Shields in the main rows slowed the plate-a switches.** With the shields kept there, the gate
-  nets of the shared bootstraps carried 140 to 225 fF (124 fF of it to the shields), the boost fell
-  and the residue missed by 23.5 % at ss_hot. Without them the gate nets carry 110 to 150 fF. The
-  extraction now gives gain_err_pct 0.060 (tt), 0.049 (ss_hot), 0.050 (ff_hot) and settle_err_pct
-  0.019 (tt), 0.099 (ss_hot) (gain and settle benches on a scratch copy with the core's layout key).
-- **Open: settling at ss_hot on the extraction, 0.099 % against 0.05 %.** The residue settles with
-  about 5.7 ns at ss_hot, where the budget allows 3.6 ns: each output carries about 200 fF of
-  wiring and the bootstrap gate nets 110 to 150 fF, because the shared bootstraps sit in the main
-  rows, far from both of their switches. The next layout puts each bootstrap between the two
-  plate-a cells and shortens the output routes. Until then the stage benches run on the schematic,
-  and settling and gain error on the extraction stay in signoff/pending.
-  (VCMFB to RESN 44 fF, to RESP 4 fF). Fix: a supply shield row after every signal row in the OTA and
-  the CMFB channels. Gain error on the extraction 0.033 % at tt.
-- **Open: settling on the extraction.** With the shields the residue misses 0.05 % at 40 ns (0.47 %
-  at tt, 11.6 % at ss_hot): the shields load each booster output with about 90 fF and each output
-  with about 250 fF, so the boosters' doublet settles slowly. A wider track pitch (1.3 um) without
-  shields still left 11 to 17 fF between booster nodes, and a connectivity order of the OTA's rows
-  without shields 15 to 35 fF. The OTA needs a compact layout of its own, each booster beside its
-  cascode, before the stage benches can run on the extraction; until then they run on the
-  schematic and the extracted rows stay in signoff/pending.
+  | corner | G/2 - 1 | K - 1 | null (figure) | calibration's null | static | through the preamp |
+  |---|---|---|---|---|---|---|
+  | tt | -0.025 % | +0.008 % | +0.032 % | +0.045 % | +0.013 % | +0.047 % |
+  | ss_cold | +0.007 % | -0.007 % | -0.015 % | -0.011 % | +0.004 % | -0.013 % |
+  | ss_hot | -0.043 % | -0.006 % | +0.044 % | +0.068 % | +0.025 % | +0.069 % |
+  | ff_cold | -0.008 % | +0.019 % | +0.027 % | -0.003 % | -0.031 % | +0.007 % |
+  | ff_hot | -0.105 % | -0.013 % | +0.107 % | +0.204 % | +0.097 % | (preamp at its clamp) |
 
-## Corner crossings
+- **The first run's "+0.2 % null" was the bench's step and the preamp**, not the stage: with steps of
+  +0.77 to +0.97 % and every decision down, the +0.7 % run ended at code 0 with what the step left
+  over. No wider trim range is needed for +-0.7 %.
+- **Calibration after the fixes** (cal bench, schematic, reference noise seeded, ratio moved by
+  +0.7 % and -0.7 %; code and error left at the worse transition of each run):
 
-We ran each block's shortest bench once at six crossings of the supply, temperature and passive
-ranges (`make crossings`, configuration benches/crossings.toml, schematic, no mismatch samples,
-64 CPU-minutes): ss_cold as the slow-cold crossing, ff at 85 C and 1.7 V with resistors and
-capacitors low (ff_hot_1v7), ss at 1.7 V with resistors and capacitors low at -40 C and 85 C
-(ss_rc_low_cold, ss_rc_low_hot), and ff at 1.9 V with resistors and capacitors high at -40 C and
-85 C (ff_rc_high_cold, ff_rc_high_hot). The configuration holds each block's own budget as a row,
-so every miss is printed beside its figures in results/crossings.txt. Every block works at every
-crossing. The misses are in the OTA at ss_rc_low_hot, the bootstrapped switch at 1.2 V, the preamp,
-and a trim range that its bench cannot see. Main figures:
+  | corner | +0.7 % run | -0.7 % run | refterm_err_pct | cal_cycles | CPU s (up, dn) |
+  |---|---|---|---|---|---|
+  | tt | 1, -0.019 % | 29, -0.020 % | 0.020 | 38.25 | 871, 881 |
+  | ss_cold | 4, +0.026 % | 29, +0.011 % | 0.026 | 38.25 | 1042, 977 |
+  | ss_hot | 3, +0.021 % | 27, -0.050 % | 0.050 | 38.25 | 918, 885 |
+  | ff_cold | 1, +0.054 % | 31 (sat), -0.004 % | 0.054 | 38.25 | 1086, 1037 |
+  | ff_hot | 0 (sat), +0.089 % | 27, -0.103 % | 0.103 (missed) | 38.25 | 931, 981 |
 
-| figure (budget) | ss_cold | ff_hot_1v7 | ss_rc_low_cold | ss_rc_low_hot | ff_rc_high_cold | ff_rc_high_hot |
-|---|---|---|---|---|---|---|
-| clkgen nonoverlap12_ns (>= 1) | 1.71 | 1.10 | 1.37 | 1.20 | 1.39 | 1.35 |
-| clkgen clk_p2_ns (<= 3) | 2.89 | 2.02 | 2.51 | 2.35 | 2.22 | 2.21 |
-| comparator t_dec_ns (<= 2) | 0.59 | 0.41 | 0.59 | 0.59 | 0.33 | 0.36 |
-| comparator ladder_ua (<= 10) | 7.18 | 8.82 | 9.58 | 9.02 | 7.02 | 6.61 |
-| ota gm_ms (>= 1.1) | 1.24 | 1.56 | 1.65 | 1.63 | 1.21 | 1.20 |
-| ota a0_db at +-0.35 V (>= 80) | 91.9 | 80.7 | 91.0 | **78.4** | 98.5 | 98.0 |
-| ota i_ota_ua (<= 450) | 245 | **481** | 359 | **526** | 245 | 344 |
-| loop pm_deg (>= 60) | 87.9 | 84.1 | 86.3 | 84.9 | 86.7 | 86.0 |
-| loop cm_pm_deg (>= 45) | 91.1 | 90.2 | 90.7 | 91.1 | 90.0 | 90.4 |
-| switch ron_12_ohm (<= 300) | 212 | **321** | 229 | **375** | 144 | 241 |
-| sampnet_phi1 cpa_c1_ff (<= 25) | 6.36 | 6.56 | 6.36 | 7.56 | 5.55 | 6.48 |
-| sampnet_charge charge_gain_err_pct (+-0.015) | 0.0080 | 0.0048 | 0.0104 | 0.0063 | 0.0050 | 0.0040 |
-| startup iref_pct, both ramps (98 to 102) | 99.99 to 100 | 100 | 100 to 100.01 | 100 | 100 | 100 to 100.01 |
-| startup ibias_total_ua (<= 60) | 28.7 | 51.3 | 41.6 | 56.8 | 27.6 | 36.1 |
-| preamp gain_vv (>= 300) | 347 | **190** | **236** | **205** | 399 | **283** |
-| preamp ioff_na (<= 10) | 8.08 | 1.46 | 4.26 | 1.44 | **10.59** | 3.35 |
-
-The causes, from scratch checks with the sign-off corners added to a copy of the configuration:
-
-- **OTA A0 78.4 dB at ss_rc_low_hot.** The constant-gm bias gives 14.1 uA there (9.7 uA at tt), so
-  the folded branch carries 45 % more current, and at 1.258 V out the PMOS cascode keeps 0.16 V of
-  source-drain voltage (operating point of the ota bench), below its saturation voltage. The stage's
-  gain error there is 0.0028 % (gain bench), so the loss does not reach the gain row. The same
-  current puts the OTA at 526 uA (481 uA at ff_hot_1v7). Not mended, because the OTA is in the
-  drawn core.
-- **Bootstrapped plate-a switch 375 ohm at 1.2 V (ss_rc_low_hot).** The sign-off corner ss_hot
-  misses too (350 ohm, switch bench), because the switch is worst when hot and not at ss_cold,
-  where its budget was set. With capacitors low the bootstrap lifts the gate less (gate_boost_v
-  1.395 V against 1.454 V at ss_hot, sampnet_charge). X stays between 0.75 and 1.11 V in phi2,
-  where the switch is 251 ohm or less, and the settle bench reads 0.0018 % at ss_rc_low_hot and
-  0.00075 % at ff_hot_1v7 (limit 0.05 %). Not mended, because the switch is in the drawn core.
-- **Preamp gain 190 to 283 when hot or at low supply.** This is the preamp's known shortfall
-  (stage 2's output resistance). Its off current of 10.59 nA at ff_rc_high_cold is not
-  consumption: the bench takes the magnitude of the supply current from 150 to 195 ns, where it
-  flows back into VDD after P2's rise. Over a whole cycle the preamp draws 1.73 nA there.
-- **The trim's step and range follow the capacitor corner, unseen by trim_step.** That bench
-  scales the bridge node's step by Cb's drawn area and divides by C33's, so it reads 0.051 % at
-  every corner. The kit's MIM model adds a fixed edge to each side, which moves the 1.5 um bridge
-  capacitor by -21 to +25 % and the 11.07 um units of C33 by -12.5 to +13.4 %. The charge into X,
-  integrated and divided by the C33 pair measured at the corner, gives:
-
-  | capacitors | step (%) | code 0 (%) | code 31 (%) | corners |
-  |---|---|---|---|---|
-  | typical | 0.0505 | -0.807 | +0.757 | tt |
-  | high | 0.0556 | -0.888 | +0.833 | ss_cold, ff_rc_high_hot |
-  | low | 0.0455 | -0.729 | +0.683 | ff_hot, ff_hot_1v7, ss_rc_low_cold |
-
-  With capacitors low (every ff sign-off corner too) the range misses -0.8 % to +0.75 %, so a ratio
-  moved by +0.7 % leaves the calibration almost no room. Not mended, because a fix resizes the trim.
+  ff_hot misses by the static term: the -0.7 % run ends on the calibration's own null and leaves
+  the figure 0.10 % low, and the +0.7 % run needs -0.90 % (its null +0.20 %), beyond code 0. Both
+  follow from the gain error's dependence on Vin, so this row waits for the sampling network's fix
+  (finding R1). The -0.7 % run at ff_cold ends at code 31 (sat), the nearest at cap low, where the
+  trim step is smaller, with -0.004 % left.
+- **KLU, a 1 ns step and a 1 ns output step move no figure.** The +0.7 % calibration at tt without
+  them (SPARSE, 0.2 ns maximum step, 0.1 ns output) chose the same code with the same error
+  (-0.0192 %) in 1661 s of CPU against 871 s; the cal null bench moved by at most 0.0002 % at tt and
+  ff_hot (359 s against 164 s at tt).
+- **The cal bench still takes about 15 CPU-minutes a calibration at tt** (871 and 881 s, with six
+  to eight other runs on the eight cores), against the 9 aimed at; the five corners took 160
+  CPU-minutes. The record is 8.8 us (150 ns ramp, reset at 250 ns, 38.25 cycles, four conversions),
+  of which the calibration itself costs about 40 % more a microsecond than the start-up wait, with
+  the preamp and the comparator switching. Looser tolerances would save more (reltol 1e-4: -58 % on
+  the first 3 us) but the precision decks keep reltol at 1e-5; vntol and abstol at their defaults
+  saved 21 % alone and nothing on top of the 1 ns output step, and gear integration cost 18 %.
