@@ -328,3 +328,117 @@ each block's list. Figures name the bench and corner that made them (schematic, 
   the preamp and the comparator switching. Looser tolerances would save more (reltol 1e-4: -58 % on
   the first 3 us) but the precision decks keep reltol at 1e-5; vntol and abstol at their defaults
   saved 21 % alone and nothing on top of the 1 ns output step, and gear integration cost 18 %.
+
+## Core layout (layout/core.tcl)
+
+We draw the core from its schematic: each device is a kit device cell from Magic's generator,
+placed in an NMOS row above a lower channel and a PMOS row below an upper channel, with one metal2
+track a net in each channel and metal3 risers. Figures below are from the C-only extraction
+(`signoff extract signoff/core.toml core`) and from `signoff sim signoff/micresidue.toml BENCH
+--corner tt` with the core's layout key set on a scratch copy.
+
+- **Plate-a parasitics did not match between main and counterpart.** With all devices in one pair
+  of rows, the static parasitics of the plates differed by Cp1 - Cp11 + Cp3 - Cp33 = -8.45 fF, which
+  would put about 0.4 % into the signal gain. Fix: the plate-a switches of one side and its row of
+  capacitors (C1 C33 C33 C1 between dummies) are one cell, placed twice, the second time mirrored;
+  the mirrored row reads C11 C3 C3 C11. The difference is now 0.000 fF, and no plate-a lane runs
+  beside another capacitor's bottom plate (alternate units are mirrored, so top plates face top
+  plates across each gap).
+- **XP ran 44 fF beside P2B and 24 fF beside plate b of C3** in the shared lower channel, while XM
+  did not: a clock step on one OTA input only. Fix: the OTA is a cell of its own between the two
+  plate-a cells, reached by short metal4 bridges; XM and XP run on tracks of their own at the far
+  edge of the OTA's channel, with a supply shield beside each. Their clock couplings are now equal
+  (P2B 0.71 fF on each).
+- **The extracted stage lost 1.1 % of gain at tt**, with the residue still moving by 1.5 mV late
+  in phi2. Cause: neighbouring tracks coupled the OTA's booster outputs to each other and to the
+  folding nodes (gpm to gpp 29 fF, gpm to fp 26 fF) and the CMFB's sense node to one output only
+  (VCMFB to RESN 44 fF, to RESP 4 fF). A supply shield after every channel row cured the coupling
+  (gain error 0.033 % at tt) but loaded each booster output with about 90 fF, and the residue then
+  missed 0.05 % at 40 ns by far (0.47 % at tt, 11.6 % at ss_hot). Fix: the OTA's rows in regions,
+  each gain booster beside the cascode it drives and the node it senses, M side left and P side
+  right of the input pair. The booster outputs now carry 15 to 25 fF and couple to each other by
+  less than 1 fF, without shields.
+- **Shields in the main rows slowed the plate-a switches.** With the shields kept there, the gate
+  nets of the shared bootstraps carried 140 to 225 fF (124 fF of it to the shields), the boost fell
+  and the residue missed by 23.5 % at ss_hot. Without them the gate nets carry 110 to 150 fF. The
+  extraction now gives gain_err_pct 0.060 (tt), 0.049 (ss_hot), 0.050 (ff_hot) and settle_err_pct
+  0.019 (tt), 0.099 (ss_hot) (gain and settle benches on a scratch copy with the core's layout key).
+- **Open: settling at ss_hot on the extraction, 0.099 % against 0.05 %.** The residue settles with
+  about 5.7 ns at ss_hot, where the budget allows 3.6 ns: each output carries about 200 fF of
+  wiring and the bootstrap gate nets 110 to 150 fF, because the shared bootstraps sit in the main
+  rows, far from both of their switches. The next layout puts each bootstrap between the two
+  plate-a cells and shortens the output routes. Until then the stage benches run on the schematic,
+  and settling and gain error on the extraction stay in signoff/pending.
+  (VCMFB to RESN 44 fF, to RESP 4 fF). Fix: a supply shield row after every signal row in the OTA and
+  the CMFB channels. Gain error on the extraction 0.033 % at tt.
+- **Open: settling on the extraction.** With the shields the residue misses 0.05 % at 40 ns (0.47 %
+  at tt, 11.6 % at ss_hot): the shields load each booster output with about 90 fF and each output
+  with about 250 fF, so the boosters' doublet settles slowly. A wider track pitch (1.3 um) without
+  shields still left 11 to 17 fF between booster nodes, and a connectivity order of the OTA's rows
+  without shields 15 to 35 fF. The OTA needs a compact layout of its own, each booster beside its
+  cascode, before the stage benches can run on the extraction; until then they run on the
+  schematic and the extracted rows stay in signoff/pending.
+
+## Corner crossings
+
+We ran each block's shortest bench once at six crossings of the supply, temperature and passive
+ranges (`make crossings`, configuration benches/crossings.toml, schematic, no mismatch samples,
+64 CPU-minutes): ss_cold as the slow-cold crossing, ff at 85 C and 1.7 V with resistors and
+capacitors low (ff_hot_1v7), ss at 1.7 V with resistors and capacitors low at -40 C and 85 C
+(ss_rc_low_cold, ss_rc_low_hot), and ff at 1.9 V with resistors and capacitors high at -40 C and
+85 C (ff_rc_high_cold, ff_rc_high_hot). The configuration holds each block's own budget as a row,
+so every miss is printed beside its figures in results/crossings.txt. Every block works at every
+crossing. The misses are in the OTA at ss_rc_low_hot, the bootstrapped switch at 1.2 V, the preamp,
+and a trim range that its bench cannot see. Main figures:
+
+| figure (budget) | ss_cold | ff_hot_1v7 | ss_rc_low_cold | ss_rc_low_hot | ff_rc_high_cold | ff_rc_high_hot |
+|---|---|---|---|---|---|---|
+| clkgen nonoverlap12_ns (>= 1) | 1.71 | 1.10 | 1.37 | 1.20 | 1.39 | 1.35 |
+| clkgen clk_p2_ns (<= 3) | 2.89 | 2.02 | 2.51 | 2.35 | 2.22 | 2.21 |
+| comparator t_dec_ns (<= 2) | 0.59 | 0.41 | 0.59 | 0.59 | 0.33 | 0.36 |
+| comparator ladder_ua (<= 10) | 7.18 | 8.82 | 9.58 | 9.02 | 7.02 | 6.61 |
+| ota gm_ms (>= 1.1) | 1.24 | 1.56 | 1.65 | 1.63 | 1.21 | 1.20 |
+| ota a0_db at +-0.35 V (>= 80) | 91.9 | 80.7 | 91.0 | **78.4** | 98.5 | 98.0 |
+| ota i_ota_ua (<= 450) | 245 | **481** | 359 | **526** | 245 | 344 |
+| loop pm_deg (>= 60) | 87.9 | 84.1 | 86.3 | 84.9 | 86.7 | 86.0 |
+| loop cm_pm_deg (>= 45) | 91.1 | 90.2 | 90.7 | 91.1 | 90.0 | 90.4 |
+| switch ron_12_ohm (<= 300) | 212 | **321** | 229 | **375** | 144 | 241 |
+| sampnet_phi1 cpa_c1_ff (<= 25) | 6.36 | 6.56 | 6.36 | 7.56 | 5.55 | 6.48 |
+| sampnet_charge charge_gain_err_pct (+-0.015) | 0.0080 | 0.0048 | 0.0104 | 0.0063 | 0.0050 | 0.0040 |
+| startup iref_pct, both ramps (98 to 102) | 99.99 to 100 | 100 | 100 to 100.01 | 100 | 100 | 100 to 100.01 |
+| startup ibias_total_ua (<= 60) | 28.7 | 51.3 | 41.6 | 56.8 | 27.6 | 36.1 |
+| preamp gain_vv (>= 300) | 347 | **190** | **236** | **205** | 399 | **283** |
+| preamp ioff_na (<= 10) | 8.08 | 1.46 | 4.26 | 1.44 | **10.59** | 3.35 |
+
+The causes, from scratch checks with the sign-off corners added to a copy of the configuration:
+
+- **OTA A0 78.4 dB at ss_rc_low_hot.** The constant-gm bias gives 14.1 uA there (9.7 uA at tt), so
+  the folded branch carries 45 % more current, and at 1.258 V out the PMOS cascode keeps 0.16 V of
+  source-drain voltage (operating point of the ota bench), below its saturation voltage. The stage's
+  gain error there is 0.0028 % (gain bench), so the loss does not reach the gain row. The same
+  current puts the OTA at 526 uA (481 uA at ff_hot_1v7). Not mended, because the OTA is in the
+  drawn core.
+- **Bootstrapped plate-a switch 375 ohm at 1.2 V (ss_rc_low_hot).** The sign-off corner ss_hot
+  misses too (350 ohm, switch bench), because the switch is worst when hot and not at ss_cold,
+  where its budget was set. With capacitors low the bootstrap lifts the gate less (gate_boost_v
+  1.395 V against 1.454 V at ss_hot, sampnet_charge). X stays between 0.75 and 1.11 V in phi2,
+  where the switch is 251 ohm or less, and the settle bench reads 0.0018 % at ss_rc_low_hot and
+  0.00075 % at ff_hot_1v7 (limit 0.05 %). Not mended, because the switch is in the drawn core.
+- **Preamp gain 190 to 283 when hot or at low supply.** This is the preamp's known shortfall
+  (stage 2's output resistance). Its off current of 10.59 nA at ff_rc_high_cold is not
+  consumption: the bench takes the magnitude of the supply current from 150 to 195 ns, where it
+  flows back into VDD after P2's rise. Over a whole cycle the preamp draws 1.73 nA there.
+- **The trim's step and range follow the capacitor corner, unseen by trim_step.** That bench
+  scales the bridge node's step by Cb's drawn area and divides by C33's, so it reads 0.051 % at
+  every corner. The kit's MIM model adds a fixed edge to each side, which moves the 1.5 um bridge
+  capacitor by -21 to +25 % and the 11.07 um units of C33 by -12.5 to +13.4 %. The charge into X,
+  integrated and divided by the C33 pair measured at the corner, gives:
+
+  | capacitors | step (%) | code 0 (%) | code 31 (%) | corners |
+  |---|---|---|---|---|
+  | typical | 0.0505 | -0.807 | +0.757 | tt |
+  | high | 0.0556 | -0.888 | +0.833 | ss_cold, ff_rc_high_hot |
+  | low | 0.0455 | -0.729 | +0.683 | ff_hot, ff_hot_1v7, ss_rc_low_cold |
+
+  With capacitors low (every ff sign-off corner too) the range misses -0.8 % to +0.75 %, so a ratio
+  moved by +0.7 % leaves the calibration almost no room. Not mended, because a fix resizes the trim.
