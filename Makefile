@@ -39,7 +39,8 @@ corners: $(COSIM)
 
 # the mismatch run at tt: gain on CI's 30 fixed seeds, and the calibration on the first SEEDS of
 # them (both ratio runs each), every seed's code and remaining error recorded, failures too; signoff
-# sim also runs the cal rows' own plain tt point, recorded as "tt"
+# sim also runs the cal rows' own plain tt point, recorded as "tt". ngspice draws mismatch in
+# netlist order, so a seed gives each bench a sample of its own, not the gain bench's.
 SEEDS      ?= 10
 GAIN_SEEDS ?= 30
 MC_JOBS    ?= 2          # runs at once, each of two ngspice processes unless CAL_JOBS=1

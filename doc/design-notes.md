@@ -218,10 +218,10 @@ each block's list. Figures name the bench and corner that made them (schematic, 
   follow from the gain error's dependence on Vin, so this row waits for the sampling network's fix
   (finding R1). The -0.7 % run at ff_cold ends at code 31 (sat), the nearest at cap low, where the
   trim step is smaller, with -0.004 % left.
-- **KLU, a 1 ns step and a 1 ns output step move no figure.** The +0.7 % calibration at tt without
-  them (SPARSE, 0.2 ns maximum step, 0.1 ns output) chose the same code with the same error
-  (-0.0192 %) in 1661 s of CPU against 871 s; the cal null bench moved by at most 0.0002 % at tt and
-  ff_hot (359 s against 164 s at tt).
+- **KLU, a 1 ns step and a 1 ns output step move no figure.** The +0.7 % calibrations at tt and
+  ff_hot without them (SPARSE, 0.2 ns maximum step, 0.1 ns output) chose the same codes with the
+  same errors (-0.0192 % and +0.0892 %) in 1661 and 1461 s of CPU against 871 and 931 s; the cal null
+  bench's figures moved by at most 0.0002 % at tt and ff_hot (359 s against 164 s at tt).
 - **The cal bench still takes about 15 CPU-minutes a calibration at tt** (871 and 881 s, with six
   to eight other runs on the eight cores), against the 9 aimed at; the five corners took 160
   CPU-minutes. The record is 8.8 us (150 ns ramp, reset at 250 ns, 38.25 cycles, four conversions),
@@ -229,3 +229,10 @@ each block's list. Figures name the bench and corner that made them (schematic, 
   the preamp and the comparator switching. Looser tolerances would save more (reltol 1e-4: -58 % on
   the first 3 us) but the precision decks keep reltol at 1e-5; vntol and abstol at their defaults
   saved 21 % alone and nothing on top of the 1 ns output step, and gear integration cost 18 %.
+- **`make mc` tried on two seeds** (`CAL_JOBS=1 make mc SEEDS=2 GAIN_SEEDS=0`, cal bench at tt with
+  mismatch): seed 1 ends at codes 3 and 31 (sat) with +0.057 and +0.062 % left, seed 2 at codes 1
+  and 29 with -0.016 and -0.014 %; signoff sim also ran the plain tt point (codes 1 and 29, -0.019
+  and -0.020 %). ngspice draws mismatch in netlist order, so a seed is a sample of its own in each
+  bench (C1 of seed 1: 500.33 fF in the cal bench, 500.10 fF in the cal null bench): the gain rows'
+  seeds give the calibration other samples, and the cal null bench cannot split one seed's result.
+  The full ten-seed record waits for the sampling network's fix.
