@@ -71,7 +71,8 @@ crossings:
 	    "$$(grep -c '^FAILED' results/crossings.txt) failed (results/crossings.txt)"
 
 # mismatch run at tt: gain on CI's 30 seeds, the calibration on the first SEEDS of them; signoff
-# sim also runs the cal rows' own tt point, recorded as "tt"
+# sim also runs the cal rows' own tt point, recorded as "tt". ngspice draws mismatch in netlist
+# order, so a seed gives each bench a sample of its own, not the gain bench's.
 SEEDS      ?= 10
 GAIN_SEEDS ?= 30
 MC_JOBS    ?= 2          # runs at once, each of two ngspice processes unless CAL_JOBS=1
