@@ -118,7 +118,7 @@ Review of the first circuit and of the plan's changes
      - Gain error 0.274 % at ff_hot and 0.114 % at ss_hot, made between sampling and phi2.
      - high
      - One bootstrap for each main switch and its counterpart, referred to VCM; plate-a phi1 gates
-       at Wn 1 / Wp 2. Worst 0.0102 % (ff_cold).
+       at Wn 1 / Wp 2. Worst 0.0105 % (ff_cold, sign-off run).
      - row gain_error, sampnet_charge bench, design notes (sampling network)
    * - R2
      - The calibration missed at every corner (0.23 to 1.62 %).
