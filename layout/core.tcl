@@ -605,6 +605,15 @@ proc free_x {x w reserved} {
     return $x
 }
 
+# a block's pin in the cell above it: {net x}, mirrored with its net's image when the block is
+proc block_pin {pin left width flip} {
+    global mirror_net
+    lassign $pin net xl
+    if {!$flip} { return [list $net [snapv [expr {$left + $xl}]]] }
+    if {[dict exists $mirror_net $net]} { set net [dict get $mirror_net $net] }
+    return [list $net [snapv [expr {$left + $width - $xl}]]]
+}
+
 proc channel_of {kind} { return [expr {$kind in {n r} ? "n" : "p"}] }
 
 proc build {cellname regions opts} {
@@ -736,26 +745,11 @@ proc build {cellname regions opts} {
                 lassign $blk bc bwidth bp btop bside flip
                 lappend belows [list $bc $left $flip $bwidth $btop]
                 foreach p $bp {
-                    lassign $p net xl
-                    if {$flip} {
-                        set xa [expr {$left + $bwidth - $xl}]
-                        if {[dict exists $mirror_net $net]} { set net [dict get $mirror_net $net] }
-                    } else {
-                        set xa [expr {$left + $xl}]
-                    }
-                    lappend bpins [list $net [snapv $xa]]
-                    lappend reserved_n [snapv $xa]
+                    set pin [block_pin $p $left $bwidth $flip]
+                    lappend bpins $pin
+                    lappend reserved_n [lindex $pin 1]
                 }
-                foreach p $bside {
-                    lassign $p net xl
-                    if {$flip} {
-                        set xa [expr {$left + $bwidth - $xl}]
-                        if {[dict exists $mirror_net $net]} { set net [dict get $mirror_net $net] }
-                    } else {
-                        set xa [expr {$left + $xl}]
-                    }
-                    lappend bridges [list $net [snapv $xa]]
-                }
+                foreach p $bside { lappend bridges [block_pin $p $left $bwidth $flip] }
                 set left [expr {$left + $bwidth + 3.0}]
             }
             set xend [expr {max($xend, $left)}]
