@@ -335,6 +335,11 @@ each block's list. Figures name the bench and corner that made them (schematic, 
   bench, 500.10 fF in the cal null bench): the gain rows' seed numbers give the calibration other
   samples.
 
+- **With the sampling network's fix joined** (one bootstrap per main switch and counterpart, small
+  plate-a phi1 gates), the calibration meets refterm_cal at every corner: 0.012 % (tt), 0.022 %
+  (ss_cold), 0.018 % (ss_hot), 0.038 % (ff_cold), 0.037 % (ff_hot), 38.25 cycles, in the sign-off run
+  of the integrated stage (cal bench, schematic, both ratio runs). The ff_hot miss above is gone.
+
 ## Core layout (layout/core.tcl)
 
 We draw the core from its schematic: each device is a kit device cell from Magic's generator,
