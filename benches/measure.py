@@ -66,14 +66,19 @@ def load(path, need):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: NaN or infinite values")
+
+    # wrdata prints nine digits, so two time points closer than that at a breakpoint print alike:
+    # keep the later of the two, and fail on a time that goes back
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time is not increasing")
+    data = data[np.append(step > 0, True)]
     out = {}
     for i, name in enumerate(header):
         out[normalise(name)] = data[:, i]
     missing = [v for v in need if v not in out]
     if missing:
         raise MeasureError(f"{path}: missing vectors {missing} (has {sorted(out)})")
-    if np.any(np.diff(out["time"]) <= 0):
-        raise MeasureError(f"{path}: time is not increasing")
     return out
 
 

@@ -391,6 +391,26 @@ class Cli(unittest.TestCase):
         self.assertNotEqual(r.returncode, 0)
         self.assertIn("unparsed", r.stderr)
 
+    def test_time_printed_alike_keeps_the_later_point(self):
+        with open(self.path, "w") as f:
+            f.write("time v(a)\n")
+            for k in range(12):
+                f.write(f"{k * 1e-9:.8e} {float(k):.8e}\n")
+            f.write(f"{11e-9:.8e} {99.0:.8e}\n")
+            f.write(f"{12e-9:.8e} {12.0:.8e}\n")
+        w = M.load(self.path, ["a"])
+        self.assertEqual(len(w["time"]), 13)
+        self.assertEqual(w["a"][11], 99.0)
+
+    def test_time_going_back_fails(self):
+        with open(self.path, "w") as f:
+            f.write("time v(a)\n")
+            for k in range(12):
+                f.write(f"{k * 1e-9:.8e} {float(k):.8e}\n")
+            f.write(f"{5e-9:.8e} {5.0:.8e}\n")
+        with self.assertRaisesRegex(M.MeasureError, "not increasing"):
+            M.load(self.path, ["a"])
+
     def test_missing_vector(self):
         write(build([(0.2, 1, -0.2)]), self.path, drop="dn")
         r = run_cli("function", self.path, "--vdd", "1.8", "--from", "1.05e-6")
