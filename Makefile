@@ -112,10 +112,13 @@ pex: $(LAYOUT)
 doc/core_layout.png: $(LAYOUT) layout/plot.py
 	$$PYTHON_EXE layout/plot.py $(LAYOUT) $@
 
-model flow:
-	@echo "make $@: not built yet (the real-number model and the calibration logic's OpenROAD flow"
-	@echo "are later parts; each stands in signoff/pending)."
+model:
+	@echo "make $@: not built yet (the real-number model is a later part; it stands in signoff/pending)."
 	@exit 1
+
+# calibration logic through the stock OpenROAD flow, build/flow
+flow:
+	bash flow/run.sh
 
 lint:
 	verilator --lint-only -Wall --top-module calctl_cosim $(RTL)
