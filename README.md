@@ -56,7 +56,10 @@ yet what the stage benches run.
 | bias_startup (98 to 102 %) | 99.99 % (ss_cold, 100 ns ramp) | 100.0 % | schematic | met |
 | gain_error_stretch (<= 0.05 %, stretch) | 0.0105 % (ff_cold) | 0.0058 % | schematic | met (gates nothing) |
 | phase_margin_core (>= 60 deg, core.toml) | 83.2 deg (ff_hot) | 84.3 deg | extracted core | met |
-| model_agreement, sfdr, logic_bench, logic_reset, flow_* | - | - | - | not built yet |
+| flow_violations (<= 0) | 0 | - | routed calctl (signoff sim, flow bench) | met |
+| flow_setup_slack (>= 0 ns) | 1.09 ns (slow) | - | routed calctl, extracted RC (signoff sim, flow bench) | met |
+| flow_hold_slack (>= 0 ns) | 0.25 ns (fast) | - | routed calctl, extracted RC (signoff sim, flow bench) | met |
+| model_agreement, sfdr, logic_bench, logic_reset | - | - | - | not built yet |
 
 The planted faults of this run were caught: sampling-capacitor units drawn a quarter of their area
 raise the noise to 222.7 to 254.8 uV (noise row), and a layout script that leaves the fingers of a
@@ -78,6 +81,39 @@ gain error is 0.060 % (tt), 0.049 % (ss_hot) and 0.050 % (ff_hot), and the settl
 bootstrap gates 110 to 150 fF. doc/design-notes.md has the layout's attempts; doc/core_layout.png
 shows it.
 
+### The calibration logic's flow
+
+`make flow` runs flow/run.sh, which takes rtl/calctl.sv through the stock OpenROAD flow at
+$FLOW_HOME on sky130_fd_sc_hd (build/flow, one thread), runs the flow's KLayout DRC on the final
+GDS, and then times the routed block in its own OpenROAD session (flow/check.tcl). The flow repairs
+the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries together. The last timing reads
+each corner with its own extraction (maximum RC at slow, minimum at fast), the committed SDC
+(flow/calctl.sdc) and its 5 % derates on cells and nets, early and late. CLK is 200 ns, and the
+logic registers on both of its edges behind a latch-and-OR clock gate. Port budgets count from the
+CLK pin, which the stage's clock generator shares: CMP arrives 1 to 5 ns after CLK rises and holds
+until 1 ns after it falls, and every output must reach the stage within 5 ns of the edge that loads
+it.
+
+The flow bench (`signoff sim signoff/micresidue.toml flow`, run with an empty HOME) gives:
+
+| figure | slow | fast |
+|---|---|---|
+| setup slack (setup, recovery, clock gating, ports) | 1.09 ns | 3.80 ns |
+| hold slack (hold, clock gating) | 0.82 ns | 0.25 ns |
+
+flow.violations is the sum of the detailed router's DRC violations (the report, checked against the
+router's last count), the markers of the KLayout DRC, nets with antenna violations, check_setup
+warnings (unconstrained endpoints, missing clocks or delays) and slew, capacitance, fanout and pulse
+width violators at either corner. Each was 0. The tightest setup path is trim[4] at slow (clock tree
+and gate 1.8 ns, flip-flop 1.4 ns, the flow's port buffer 0.75 ns, against the 5 ns budget). Hold at
+fast is set by flip-flops on the gated clock, and CMP needed hold buffers against the 1 ns it holds
+after CLK falls.
+
+Note that OpenSTA pairs the clock-gating hold check of the OR gate with the CLK rise one period
+before the latch's, so it reports 200 ns there. From the same path, the latch output changes 0.44 ns
+(fast) and 1.26 ns (slow) after CLK reaches the gate, which is the real margin. The flow's
+`make lvs` fails as installed and is not run, so the routed block has no LVS of its own.
+
 ## Set-up and commands
 
 ```
@@ -89,15 +125,17 @@ Other targets: `make corners` (the stage benches at every corner, recorded in re
 `make mc` (gain and calibration on mismatch seeds at tt, recorded in results/mc.txt), `make cal`
 (the calibration at typical: chosen codes and remaining reference-term error of both ratio runs),
 `make core` (the core's layout, build/layout/core.gds), `make pex` (its C-only extraction),
-`make crossings` (the block benches at the corner crossings, results/crossings.txt). `make model`
-and `make flow` are not built yet and say so.
+`make crossings` (the block benches at the corner crossings, results/crossings.txt). `make flow`
+(the calibration logic through the stock OpenROAD flow, build/flow). `make model` is not built yet
+and says so.
 
 The project needs the sign-off command `signoff` (installed on this machine; `signoff help`). It
 supplies the SKY130 models of each corner, runs the benches and judges every row of the locked
 limits (signoff/micresidue.limits.toml, an equal copy of the lock), and for the drawn core runs DRC,
 LVS and the extraction. Its last line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is on the pending list. It also needs ngspice (with d_cosim),
-Verilator, Icarus Verilog, Magic, KLayout and Python 3 with NumPy.
+Verilator, Icarus Verilog, Magic, KLayout, Python 3 with NumPy, and for the flow OpenROAD, Yosys
+(with read_slang) and the OpenROAD flow scripts at $FLOW_HOME.
 
 ## CI time
 
@@ -122,6 +160,7 @@ earlier runs of the same decks otherwise (`signoff sim`, one ngspice thread a ru
 | startup | 5 corners, two ramps | 1.4 to 2.0 | 0.2 | signoff sim, earlier runs |
 | loop_core, DRC, LVS, extraction, layout fault | 5 corners (core.toml) | - | 11.5 | sign-off run of this commit |
 | build, lint, unit tests | once | 22 | 0.4 | earlier runs |
+| flow | once | 159 | 2.7 | signoff sim, flow bench (user + system time) |
 | all of micresidue.toml | | | 293.5 | sign-off run of this commit (user + system time) |
 
 The stage benches (function, gain, settle) start from an operating point solved in phi1 (the bench
@@ -133,9 +172,10 @@ notes, "Stage and benches").
 
 ## Layout of the repository
 
-- ip/ blocks (SPICE); layout/ the core's Magic script and its picture script; benches/ plain ngspice
-  decks, measure.py (figures from their waveforms), gen_pwl.py (their input sequences), the cal and
-  loop_core command benches and the crossings configuration; rtl/ calctl.sv and its d_cosim
-  wrapper; signoff/ the sign-off configurations, the limits copy and the pending list; tests/ the
-  project's own tests and the planted faults; results/ recorded sweeps; doc/ design notes, the design
-  review table and the layout picture.
+- ip/ blocks (SPICE); layout/ the core's Magic script and its picture script; flow/ the calibration
+  logic's OpenROAD configuration, SDC, script and checks; benches/ plain ngspice decks, measure.py
+  (figures from their waveforms), gen_pwl.py (their input sequences), the cal and loop_core command
+  benches and the crossings configuration; rtl/ calctl.sv and its d_cosim wrapper; signoff/ the
+  sign-off configurations, the limits copy and the pending list; tests/ the project's own tests and
+  the planted faults; results/ recorded sweeps; doc/ design notes, the design review table and the
+  layout picture.

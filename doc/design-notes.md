@@ -453,3 +453,11 @@ The causes, from scratch checks with the sign-off corners added to a copy of the
 
   With capacitors low (every ff sign-off corner too) the range misses -0.8 % to +0.75 %, so a ratio
   moved by +0.7 % leaves the calibration almost no room. Not mended, because a fix resizes the trim.
+
+## Calibration logic's flow (flow/)
+
+- **The first slow corner was not the slowest.** The flow first timed the slow corner with the
+  hot library (ss, 100 C, 1.60 V). Timing the first routed block with maximum RC at both, the cold
+  library (ss, -40 C, 1.60 V) reads 1.12 ns of setup slack against 1.72 ns and 0.14 ns of hold
+  slack against 0.36 ns, because at 1.6 V the cells are slower cold. Fix: the slow corner is ss at -40 C, 1.60 V, and the flow repairs
+  against it (flow bench: 1.09 ns setup, 0.82 ns hold at slow).
