@@ -6,7 +6,7 @@ CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
 COSIM      := build/cosim/calctl_cosim.so
 RTL        := rtl/calctl.sv rtl/calctl_cosim.sv
 
-.PHONY: typ corners crossings mc cal core pex model flow test cosim lint unit clean
+.PHONY: typ corners crossings mc cal core pex model flow test cosim lint unit plots clean
 
 # calibration logic for d_cosim
 cosim: $(COSIM)
@@ -111,6 +111,14 @@ pex: $(LAYOUT)
 
 doc/core_layout.png: $(LAYOUT) layout/plot.py
 	$$PYTHON_EXE layout/plot.py $(LAYOUT) $@
+
+# the datasheet's curves from the last sign-off run's waveforms; matplotlib in a local environment
+PLOTENV := build/plotenv
+plots:
+	test -d build/signoff/micresidue/spec || { echo "plots: no sign-off run in build/signoff/micresidue (make test)"; exit 1; }
+	test -x $(PLOTENV)/bin/python || { python3 -m venv --system-site-packages $(PLOTENV) && \
+	    $(PLOTENV)/bin/pip install -q matplotlib; }
+	$(PLOTENV)/bin/python doc/plots.py build/signoff/micresidue
 
 model:
 	@echo "make $@: not built yet (the real-number model is a later part; it stands in signoff/pending)."

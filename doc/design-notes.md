@@ -51,6 +51,20 @@ each block's list. Figures name the bench and corner that made them (schematic, 
   (D = -1), both transitions and +0.6 V (D = +1), so each region keeps its own end-point slope,
   ending at the transitions. Over the same 30 seeds the sigma is 0.0190 %, against 0.0180 % for the
   ten conversions of the same deck.
+- **The ten calibrations took 184 of make test's 305 CPU-minutes.** Each cal run simulates 8.8 us
+  of the whole stage with the preamp and the logic, which cost 14.2 CPU-minutes at reltol 1e-5
+  uncontended (tt, ratio +0.7 %). vntol 1e-6 and abstol 1e-12 saved 2.5 %. The truncation error
+  at reltol 1e-5 sets the step, not the Newton iterations. Fix: the cal deck alone runs at reltol
+  1e-4, which took 6.3 CPU-minutes for the same run. The calibrated error moved by at most 0.0001 %
+  (limit 0.1 %), and the chosen code not at all. At tt with ratio +0.7 % it went from -0.000924 %
+  to -0.000915 %, code 2 both times. At ff_cold it went from -0.0217 % to -0.0217 % (code 0) and
+  from -0.0378 % to -0.0377 % (code 31). These come from runs of the cal bench at the two
+  tolerances. The decks that read precision figures from a few conversions keep reltol 1e-5
+  (gain, settle, function).
+- **Two time points a few attoseconds apart printed alike.** wrdata prints nine digits. A cal run
+  at reltol 1e-5 wrote two rows with the time 2.40020000e-06, and measure.py failed with "time is
+  not increasing". Fix: measure.py keeps the later of two rows printed with the same time, and
+  still fails on a time that goes back.
 
 ## Amplifier core (ota, cmfb, bias)
 
