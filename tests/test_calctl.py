@@ -50,7 +50,8 @@ class CalctlSearch(unittest.TestCase):
         cls.tmp = tempfile.TemporaryDirectory()
         cls.exe = Path(cls.tmp.name) / "tb.vvp"
         subprocess.run(["iverilog", "-g2012", "-o", str(cls.exe),
-                        str(ROOT / "tests/cases/calctl_search_tb.sv"), str(ROOT / "rtl/calctl.sv")],
+                        str(ROOT / "tests/cases/calctl_search_tb.sv"),
+                        str(ROOT / "tests/cases/calctl_sequence.sv"), str(ROOT / "rtl/calctl.sv")],
                        check=True)
 
     @classmethod

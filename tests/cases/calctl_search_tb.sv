@@ -32,38 +32,7 @@ module calctl_search_tb;
     end
   end
 
-  // SEQUENCE CHECK
-  // Each phase is classified at its middle: an A (shorted input, D = -1, autozero) must be
-  // followed by a B (reference input, D = +1, comparator on the preamp), the half step is on in
-  // both, and nothing else may be driven.
-  string errors = "";
-  byte mode_phi1;
-  byte previous = "-";
-  integer conversions_a = 0, conversions_b = 0;
-  real t_pre_en = -1.0, t_first_az = -1.0;
-  always @(posedge clk) begin
-    #50;
-    if (in_short && in_ref) errors = {errors, " mux"};
-    if (pre_az != in_short) errors = {errors, $sformatf(" az@%0t", $realtime)};
-    mode_phi1 = in_short ? "s" : in_ref ? "r" : "n";
-  end
-  always @(negedge clk) begin
-    #50;
-    if (pre_en && t_pre_en < 0) t_pre_en = $realtime;
-    if (rst_n && !done) begin
-      if (fen && !fup && pre_az && half && !cmp_sel && pre_en && mode_phi1 == "s" && previous != "A") begin
-        previous = "A";
-        conversions_a = conversions_a + 1;
-        if (t_first_az < 0) t_first_az = $realtime;
-      end else if (fen && fup && !pre_az && half && cmp_sel && pre_en && mode_phi1 == "r" && previous == "A") begin
-        previous = "B";
-        conversions_b = conversions_b + 1;
-      end else if (!fen && !fup && !pre_az && !half && !cmp_sel && mode_phi1 != "r" && previous == "-") begin
-        // start-up wait; its last phi1 already samples the shorted input
-      end else
-        errors = {errors, $sformatf(" phase@%0t", $realtime)};
-    end
-  end
+  calctl_sequence phases (.*);
 
   real t_release, cycles;
   integer nearest;
@@ -88,14 +57,10 @@ module calctl_search_tb;
       $display("FAIL x=%0.4f code %0d, expected %0d", x, trim, expect_code);
     else if (sat != (expect_code == 0 || expect_code == 31))
       $display("FAIL x=%0.4f sat %b", x, sat);
-    else if (fen || pre_en || pre_az || cmp_sel || half || in_short || in_ref)
-      $display("FAIL x=%0.4f controls left on", x);
-    else if (errors != "")
-      $display("FAIL x=%0.4f sequence:%s", x, errors);
-    else if (conversions_a != 14 || conversions_b != 14 || comparisons != 14)
-      $display("FAIL x=%0.4f %0d A, %0d B, %0d comparisons", x, conversions_a, conversions_b, comparisons);
-    else if (t_first_az - t_pre_en != 400.0)
-      $display("FAIL x=%0.4f preamp enabled %0.1f ns before its first autozero", x, t_first_az - t_pre_en);
+    else if (phases.verdict() != "")
+      $display("FAIL x=%0.4f %s", x, phases.verdict());
+    else if (comparisons != 14)
+      $display("FAIL x=%0.4f %0d comparisons", x, comparisons);
     else
       $display("PASS x=%0.4f code %0d cycles %0.2f", x, trim, cycles);
     $finish;
