@@ -57,7 +57,7 @@ each block's list. Figures name the bench and corner that made them (schematic, 
   at reltol 1e-5 sets the step, not the Newton iterations. Fix: the cal deck alone runs at reltol
   1e-4, which took 6.3 CPU-minutes for the same run. The calibrated error moved by at most 0.0001 %
   (limit 0.1 %), and the chosen code not at all. At tt with ratio +0.7 % it went from -0.000924 %
-  to -0.000915 %, code 2 both times. At ff_cold it went from -0.0217 % to -0.0217 % (code 0) and
+  to -0.000915 %, code 2 both times, and with -0.7 % it read -0.0123 % (code 30) at both. At ff_cold it went from -0.0217 % to -0.0217 % (code 0) and
   from -0.0378 % to -0.0377 % (code 31). These come from runs of the cal bench at the two
   tolerances. The decks that read precision figures from a few conversions keep reltol 1e-5
   (gain, settle, function).
@@ -394,15 +394,6 @@ track a net in each channel and metal3 risers. Figures below are from the C-only
   rows, far from both of their switches. The next layout puts each bootstrap between the two
   plate-a cells and shortens the output routes. Until then the stage benches run on the schematic,
   and settling and gain error on the extraction stay in signoff/pending.
-  (VCMFB to RESN 44 fF, to RESP 4 fF). Fix: a supply shield row after every signal row in the OTA and
-  the CMFB channels. Gain error on the extraction 0.033 % at tt.
-- **Open: settling on the extraction.** With the shields the residue misses 0.05 % at 40 ns (0.47 %
-  at tt, 11.6 % at ss_hot): the shields load each booster output with about 90 fF and each output
-  with about 250 fF, so the boosters' doublet settles slowly. A wider track pitch (1.3 um) without
-  shields still left 11 to 17 fF between booster nodes, and a connectivity order of the OTA's rows
-  without shields 15 to 35 fF. The OTA needs a compact layout of its own, each booster beside its
-  cascode, before the stage benches can run on the extraction; until then they run on the
-  schematic and the extracted rows stay in signoff/pending.
 
 ## Corner crossings
 
