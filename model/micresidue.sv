@@ -39,12 +39,13 @@ module micresidue #(
 );
 
     // PHASES AFTER CLK
-    // Delays of the clock generator at tt. Delay control needs the --timing option of Verilator.
-    localparam real T_SAMPLE = 0.5;      // CLK fall to P1E fall, the sampling instant
-    localparam real T_STBS   = 0.2;      // P1E fall to the sub-ADC strobe
+    // Delays of the clock generator (clkgen bench, tt). Delay control needs the --timing option
+    // of Verilator.
+    localparam real T_SAMPLE = 0.3;      // CLK fall to P1E fall, the sampling instant
+    localparam real T_STBS   = 0.1;      // P1E fall to the sub-ADC strobe
     localparam real T_P2     = 1.8;      // STBS to P2 rise, amplification starts
-    localparam real T_P2E    = 0.4;      // CLK rise to P2E fall: residue read, STBC
-    localparam real T_P1E    = 2.0;      // P2E fall to P1E rise, STBS falls
+    localparam real T_P2E    = 0.3;      // CLK rise to P2E fall: residue read, STBC
+    localparam real T_P1E    = 2.7;      // P2E fall to P1E rise, STBS falls
     localparam real V_EDGE   = 0.7;      // output at which A_POS_DB and A_NEG_DB hold
 
     localparam real A0    = 10.0 ** (A0_DB / 20.0);
@@ -177,8 +178,8 @@ module micresidue #(
 
         @(posedge clk);
         #(T_P2E);
-        noise_az = gauss();
         if (converting) begin
+            noise_az = gauss();
             r   = settled(target, $realtime - t_amplify);
             res = r;
             if (autozero) stored = r + VN_AZ_RMS * noise_az;
