@@ -97,7 +97,7 @@ module model_tb #(
     // RUNS
     string  in_name, out_name;
     integer in_file, out_file, count, points, tone_cycles, forced;
-    real    value, cycles, amplitude;
+    real    value, offset, cycles, amplitude;
 
     function automatic real tone(input integer n);
         return amplitude * $sin(TWO_PI * real'(tone_cycles) * real'(n) / real'(points));
@@ -139,11 +139,13 @@ module model_tb #(
             end
         end
 
-        // power-ups: a line K(16) / (G / 2) - 1 each; writes 'kerr code sat cycles'
+        // power-ups: a line 'kerr offset' each, K(16) / (G / 2) - 1 and the part's latch offset;
+        // writes 'kerr offset code sat cycles'
         else if ($test$plusargs("cal")) begin
-            while ($fscanf(in_file, "%f", value) == 1) begin
+            while ($fscanf(in_file, "%f %f", value, offset) == 2) begin
+                u_stage.latch_offset = offset;
                 power_up(value, cycles);
-                $fdisplay(out_file, "%.9e %0d %0d %.2f", value, trim, sat, cycles);
+                $fdisplay(out_file, "%.9e %.9e %0d %0d %.2f", value, offset, trim, sat, cycles);
             end
         end
 

@@ -125,6 +125,7 @@ module micresidue #(
     logic        autozero;        // this phi2 autozeroes the preamp
     logic        decided_hi, decided_lo;
     logic        converting;
+    real         latch_offset;    // OFS_CAL; a bench may set a part's own
 
     initial begin
         res        = 0.0;
@@ -138,6 +139,7 @@ module micresidue #(
         decided_hi = 1'b0;
         decided_lo = 1'b0;
         converting = 1'b0;
+        latch_offset = OFS_CAL;
     end
 
     // SAMPLING, SUB-ADC, AMPLIFICATION
@@ -183,7 +185,7 @@ module micresidue #(
             r   = settled(target, $realtime - t_amplify);
             res = r;
             if (autozero) stored = r + VN_AZ_RMS * noise_az;
-            else if (cmp_sel) cmp = pre_en && (PRE_GAIN * (r - stored + VOS_PRE) + OFS_CAL > 0.0);
+            else if (cmp_sel) cmp = pre_en && (PRE_GAIN * (r - stored + VOS_PRE) + latch_offset > 0.0);
         end
         converting = 1'b0;
 
