@@ -112,13 +112,23 @@ pex: $(LAYOUT)
 doc/core_layout.png: $(LAYOUT) layout/plot.py
 	$$PYTHON_EXE layout/plot.py $(LAYOUT) $@
 
-model flow:
-	@echo "make $@: not built yet (the real-number model and the calibration logic's OpenROAD flow"
-	@echo "are later parts; each stands in signoff/pending)."
+# the stage model at typical: its parameters from the corner's block decks, gain agreement,
+# tone SFDR and the calibration's failures over power-ups
+MODEL_OUT  := build/signoff/micresidue.sim.model/spec/model
+model:
+	@$(SIM) model --corner tt --samples 0; status=$$?; \
+	cat $(MODEL_OUT)/tt/command.log; \
+	exit $$status
+
+flow:
+	@echo "make $@: not built yet (the calibration logic's OpenROAD flow is a later part; it stands"
+	@echo "in signoff/pending)."
 	@exit 1
 
 lint:
 	verilator --lint-only -Wall --top-module calctl_cosim $(RTL)
+	verilator --lint-only --timing -Wall -Wno-PINCONNECTEMPTY --top-module model_tb \
+	    benches/model_tb.sv model/micresidue.sv rtl/calctl.sv
 	$(PYTHON) benches/gen_pwl.py --check
 
 unit:
