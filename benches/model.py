@@ -36,15 +36,22 @@ FAIL_PCT = 0.1
 CAL_CYCLES = 40
 DRAW_SEED = 1
 
-# Noise and preamp: the noise and preamp decks take about 3 CPU-minutes each a corner, so these
-# are their worst figures over the corners (sign-off run): vn_in_uv 171.7 (ff, 85 C) and gain_vv
-# 162 with offset_uv 122 (ff_hot). The autozero's kT/C is that of the preamp's 200 fF input
-# capacitors, both sides, at 85 C, as the cal bench sizes it. The latch offset on the preamp path
-# is drawn a power-up from the comparator's budget (40 mV at 3 sigma), since the corner runs have
-# no mismatch.
-VN_RMS = 171.7e-6
-PRE_GAIN = 162.0
-VOS_PRE = 122e-6
+# NOISE AND PREAMP AT THE CORNER
+# The noise and preamp decks take about 3 CPU-minutes each a corner, more than the rest of this
+# bench together, so the model takes their figures from runs of those benches at each corner
+# (signoff sim, schematic): the noise bench's vn_in_uv at 85 C (the noise row's temperature) and
+# the preamp bench's gain_vv and offset_uv. The preamp bench's offset is -(VOP - VON) / gain at
+# a zero input, so the model's VOS_PRE is its negative.
+CORNER_FIGURES = {      # vn_in_uv, gain_vv, offset_uv
+    "tt":      (163.00, 233.22, 28.11),
+    "ss_cold": (157.59, 283.04, -1.55),
+    "ss_hot":  (157.59, 213.53, 7.28),
+    "ff_cold": (171.72, 218.44, 125.77),
+    "ff_hot":  (171.72, 161.94, 122.08),
+}
+# The autozero's kT/C is that of the preamp's 200 fF input capacitors, both sides, at 85 C, as
+# the cal bench sizes it. The latch offset on the preamp path is drawn a power-up from the
+# comparator's budget (40 mV at 3 sigma), since the corner runs have no mismatch.
 PRE_CIN = 200e-15
 NOISE_TEMP_C = 85.0
 LATCH_SIGMA = 40e-3 / 3.0
@@ -57,6 +64,15 @@ TONE_AMPLITUDE = 0.566     # -0.5 dBFS of 0.6 V
 MODEL_SEED = 1
 
 DECKS = ("loop", "gain", "trim_step")
+
+# TRIM STEP AT THE CAPACITOR CORNER
+# trim_step scales the bridge node's step by Cb and C33 taken from drawn sides with the typical
+# edge (its 'let cb' and 'let c33' lines), while the kit's MIM is ca (W + dw)(L + dw) with dw set
+# by the capacitor corner. The step is rescaled by Cb / C33 of kit capacitors of the bridge's and
+# C33's sizes, measured at the corner.
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+BRIDGE = ("ip/trim.spice", r"^xcb\s+X\s+y\s")
+C33 = ("ip/sampnet.spice", r"^xc33\w*\s+a33\s+b33\s")
 MODEL_SOURCES = ["benches/model_tb.sv", "model/micresidue.sv", "rtl/calctl.sv"]
 
 
@@ -170,6 +186,56 @@ def need(figures, deck, names):
 
 
 # ---------------------------------------------------------------- parameters
+
+def mim_sizes(path, pattern):
+    """(w, l) of each MIM instance whose line matches pattern."""
+    sizes = []
+    for line in Path(path).read_text().splitlines():
+        if re.match(pattern, line, re.I) and MIM in line:
+            w = re.search(r"\bw=([\d.]+)", line)
+            l = re.search(r"\bl=([\d.]+)", line)
+            if not w or not l or re.search(r"\b(m|mult)=(?!1\b)", line):
+                raise BenchError(f"{path}: cannot read the size of: {line.strip()}")
+            sizes.append((float(w.group(1)), float(l.group(1))))
+    if not sizes:
+        raise BenchError(f"{path}: no capacitor matches {pattern}")
+    return sizes
+
+
+def trim_deck_capacitors(text):
+    """The bridge and C33 capacitances (F) that trim_step takes from its 'let' lines."""
+    values = []
+    for name in ("cb", "c33"):
+        m = re.search(rf"^let {name} = ([\d.e+-]+)\*\(([\d.]+)\+([\d.]+)\)\^2\s*$", text, re.M)
+        if not m:
+            raise BenchError(f"trim_step has no 'let {name} = CA*(SIDE+EDGE)^2' line")
+        values.append(float(m.group(1)) * (float(m.group(2)) + float(m.group(3))) ** 2)
+    return values
+
+
+def capacitor_deck(header, bridge, c33):
+    """A deck that measures kit capacitors of the given sizes at the corner, at 1 MHz."""
+    lines = ["model bench: bridge and C33 capacitors at the corner", f".include {header}"]
+    for name, sizes in (("cb", bridge), ("c33", c33)):
+        lines.append(f"v{name} n{name} 0 dc 0 ac 1")
+        lines += [f"x{name}{k} n{name} 0 {MIM} w={w} l={l}" for k, (w, l) in enumerate(sizes)]
+    lines += [".control", "set num_threads=1", "ac lin 1 1meg 1meg",
+              "let cb_f = abs(i(vcb))/(2*pi*1e6)", "let c33_f = abs(i(vc33))/(2*pi*1e6)",
+              'echo "cb_f = $&cb_f"', 'echo "c33_f = $&c33_f"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def trim_scale(corner, deck):
+    """Factor from trim_step's figures to the corner's capacitors."""
+    cb, c33 = corner
+    cb_deck, c33_deck = deck
+    if min(cb, c33, cb_deck, c33_deck) <= 0:
+        raise BenchError("a trim capacitance is not positive")
+    scale = (cb / c33) / (cb_deck / c33_deck)
+    if not 0.7 < scale < 1.3:
+        raise BenchError(f"trim step scale {scale:.3f} is implausible")
+    return scale
+
 
 def feedback_factor(freq, tmag, amag, at=BETA_FREQ):
     """|T| / |A| at `at`, interpolated in log frequency."""
@@ -344,13 +410,20 @@ def part_draws(kerr, end, count, seed):
 
 # ---------------------------------------------------------------- model runs
 
+def corner_figures(corner):
+    if corner not in CORNER_FIGURES:
+        raise BenchError(f"no noise and preamp figures for corner {corner}")
+    noise_uv, gain, offset_uv = CORNER_FIGURES[corner]
+    return {"vn_rms": noise_uv * 1e-6, "pre_gain": gain, "vos_pre": -offset_uv * 1e-6}
+
+
 def model_parameters(p):
     noise_az = math.sqrt(2.0 * BOLTZMANN * (NOISE_TEMP_C + 273.15) / PRE_CIN)
     return {
         "A0_DB": p["a0_db"], "BETA": p["beta"], "TAU_NS": p["tau_ns"],
         "SLEW_V_PER_NS": p["slew_v_per_ns"], "TRIM_STEP_PCT": p["trim_step_pct"],
-        "HALF_STEP_PCT": p["half_step_pct"], "VN_RMS": VN_RMS, "VN_AZ_RMS": noise_az,
-        "VOS_STAGE": p["vos"], "VOS_PRE": VOS_PRE, "PRE_GAIN": PRE_GAIN,
+        "HALF_STEP_PCT": p["half_step_pct"], "VN_RMS": p["vn_rms"], "VN_AZ_RMS": noise_az,
+        "VOS_STAGE": p["vos"], "VOS_PRE": p["vos_pre"], "PRE_GAIN": p["pre_gain"],
         "VREF": p["vref"], "SEED": MODEL_SEED,
     }
 
@@ -405,11 +478,12 @@ def main(argv=None):
         netlist = os.environ["SIGNOFF_NETLIST"]
         work = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
     except (KeyError, ValueError) as e:
         print(f"model: error: the sign-off environment is missing or wrong: {e}", file=sys.stderr)
         return 1
     try:
-        figures = bench(header, netlist, work, vdd, a.power_ups)
+        figures = bench(header, netlist, work, vdd, corner, a.power_ups)
     except (BenchError, M.MeasureError, OSError) as e:
         print(f"model: error: {e}", file=sys.stderr)
         return 1
@@ -418,23 +492,33 @@ def main(argv=None):
     return 0
 
 
-def bench(header, netlist, work, vdd, power_ups):
+def bench(header, netlist, work, vdd, corner, power_ups):
+    p = corner_figures(corner)
+
     # BLOCK RUNS
     decks = {name: write_deck(name, header, netlist, work) for name in DECKS}
+    caps = work / "capacitors" / "capacitors.sp"
+    caps.parent.mkdir(parents=True, exist_ok=True)
+    caps.write_text(capacitor_deck(header, mim_sizes(ROOT / BRIDGE[0], BRIDGE[1]),
+                                   mim_sizes(ROOT / C33[0], C33[1])))
+    decks["capacitors"] = caps
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = dict(zip(DECKS, pool.map(run_deck, decks.values())))
+        results = dict(zip(decks, pool.map(run_deck, decks.values())))
     for name, (_, cpu) in results.items():
         print(f"# {name} deck: {cpu:.0f} s of CPU")
 
     # PARAMETERS
-    p = {}
     p["a0_db"], = need(results["loop"][0], "loop", ["a0_db"])
     loop = read_table(decks["loop"].parent / "loop_beta.dat", ["frequency", "tmag", "amag"])
     p["beta"] = feedback_factor(loop["frequency"], loop["tmag"], loop["amag"])
-    p["trim_step_pct"], p["half_step_pct"] = need(results["trim_step"][0], "trim_step",
-                                                  ["trim_step_pct", "trim_hs_pct"])
-    if not p["trim_step_pct"] > 0 or not p["half_step_pct"] < 0:
+    step, half = need(results["trim_step"][0], "trim_step", ["trim_step_pct", "trim_hs_pct"])
+    if not step > 0 or not half < 0:
         raise BenchError("the trim step is not positive or the half step not negative")
+    scale = trim_scale(need(results["capacitors"][0], "capacitors", ["cb_f", "c33_f"]),
+                       trim_deck_capacitors((ROOT / "benches" / "trim_step.sp").read_text()))
+    p["trim_step_pct"], p["half_step_pct"] = step * scale, half * scale
+    print(f"# trim step {step:.5f} % in the trim_step deck, {p['trim_step_pct']:.5f} % with the "
+          f"corner's capacitors (x {scale:.4f})")
     w = M.load(str(decks["gain"].parent / "gain.dat"),
                ["time", "clk", "xst.p1e", "p2e", "inp", "inn", "refp", "refn", "resp", "resn",
                 "vcm", "dp", "dn"])

@@ -81,7 +81,7 @@ module micresidue #(
     endfunction
 
     // CLOSED LOOP
-    // 1 / (A beta) at output v, A falling quadratically towards each edge
+    // 1 / (A beta) at output v, 1 / A rising with v squared towards each edge
     function automatic real loop_error(input real v);
         real x, inv_a;
         x = v / V_EDGE;
@@ -128,17 +128,17 @@ module micresidue #(
     real         latch_offset;    // OFS_CAL; a bench may set a part's own
 
     initial begin
-        res        = 0.0;
-        d          = 2'sd0;
-        cmp        = 1'b0;
-        v_held     = 0.0;
-        target     = 0.0;
-        t_amplify  = 0.0;
-        stored     = 0.0;
-        autozero   = 1'b0;
-        decided_hi = 1'b0;
-        decided_lo = 1'b0;
-        converting = 1'b0;
+        res          = 0.0;
+        d            = 2'sd0;
+        cmp          = 1'b0;
+        v_held       = 0.0;
+        target       = 0.0;
+        t_amplify    = 0.0;
+        stored       = 0.0;
+        autozero     = 1'b0;
+        decided_hi   = 1'b0;
+        decided_lo   = 1'b0;
+        converting   = 1'b0;
         latch_offset = OFS_CAL;
     end
 
