@@ -453,3 +453,77 @@ The causes, from scratch checks with the sign-off corners added to a copy of the
 
   With capacitors low (every ff sign-off corner too) the range misses -0.8 % to +0.75 %, so a ratio
   moved by +0.7 % leaves the calibration almost no room. Not mended, because a fix resizes the trim.
+
+## Model (model/micresidue.sv, model bench)
+
+The model is real-number SystemVerilog with the stage's own timing against CLK (clkgen bench, tt):
+it samples Vin 0.3 ns after CLK falls, strobes the sub-ADC 0.1 ns later, reads the forcing, the code
+and the half step when P2 rises (2.2 ns after the fall, so calctl's loads on that edge are seen) and
+holds the residue from P2E's fall, 0.3 ns after CLK rises. In phi2 it computes
+
+- R = G Vin - D K(code) Vref + Vos, with G = 2 / (1 + 1 / (A beta)) and 1 / A rising with the
+  output squared towards A_POS_DB and A_NEG_DB at +-0.7 V;
+- K(code) / (G / 2) = (1 + kerr)(1 + step (code - 16) + half step), kerr being the port;
+- a slew at SLEW_V_PER_NS, then a single pole TAU_NS, from P2's rise to P2E's fall;
+- an input-referred noise a conversion and the preamp's autozero kT/C, from its own seeded Gaussian
+  (xorshift64 and Box-Muller), so that Icarus and Verilator draw the same sequence.
+
+The input mux gives 0 (in_short) or +Vref (in_ref). The preamp stores the residue of a phi2 that has
+pre_en and pre_az, and the upper comparator, while cmp_sel is high, decides PRE_GAIN (R - stored +
+VOS_PRE) + latch offset at STBC. Its Q returns to 0 when the strobe in use falls, as the StrongARM's
+does.
+
+The model bench (`python3 benches/model.py`, `make model` at tt) runs three of the project's decks at
+the corner and a capacitor check, and derives the parameters:
+
+| parameter | source | tt |
+|---|---|---|
+| A0_DB | loop deck, a0_db | 97.91 dB |
+| BETA | loop deck, abs(T) / abs(A) at 10 MHz (lines added to its copy) | 0.418 |
+| TAU_NS, SLEW_V_PER_NS | gain deck, the -0.6 V and +0.6 V conversions: tau from the last times the error exceeds 1 % and 0.01 %, slew as the largest rate between 10 % and 90 % | 3.80 ns, 0.95 V/ns |
+| kerr, Vref, Vos | gain deck, six conversions: reference-term error (mean of both transitions), Vref at the pins, the D = 0 region's offset | -0.0042 %, 598.4 mV |
+| TRIM_STEP_PCT, HALF_STEP_PCT | trim_step deck, rescaled by Cb / C33 of kit capacitors measured at the corner | 0.0505 %, -0.0251 % |
+| VN_RMS, PRE_GAIN, VOS_PRE | noise and preamp benches at the same corner, recorded in the bench | 163 uV, 233, -28 uV |
+| latch offset | drawn a power-up, sigma 13.3 mV (40 mV at 3 sigma) | |
+
+The gain agreement compares the end-point slopes of the three regions of the gain deck's six
+conversions with those of the noiseless model at the same inputs. The calibration runs rtl/calctl.sv
+unchanged with the model over 10^4 power-ups in each of three populations: kerr drawn from the
+mismatch spread (sigma 0.03 %), and the same with the counterpart ratio moved by +0.7 % and -0.7 %.
+cal_failures is the worst population's count of power-ups with |error| > 0.1 % or not done within
+40 cycles. The SFDR is that of R + D Vref for a -0.5 dBFS tone (4096 conversions, 401 cycles) after
+one calibration.
+
+Results (model bench, `signoff sim signoff/micresidue.toml model --samples 0`, schematic decks):
+
+| corner | gain_agree_pct | sfdr_db | cal_failures (spread, +0.7 %, -0.7 %) | cal_worst_pct | tau_ns | trim_step_pct | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 0.0094 | 91.7 | 1 (1, 0, 1) | 0.105 | 3.80 | 0.0505 | 184 |
+| ss_cold | 0.0070 | 92.0 | 1 (0, 1, 1) | 0.105 | 2.56 | 0.0555 | 197 |
+| ss_hot | 0.0065 | 92.0 | 2 (2, 2, 1) | 0.105 | 4.02 | 0.0554 | 176 |
+| ff_cold | 0.0142 | 91.3 | 47 (8, 1, 47) | 0.138 | 1.26 | 0.0461 | 204 |
+| ff_hot | 0.0066 | 91.3 | 59 (9, 3, 59) | 0.139 | 2.67 | 0.0458 | 168 |
+
+The transistors' gain sits above 2 in the D = +-1 regions (+0.0063 % at tt), where the model, which
+knows only the OTA's gain, sits below it (-0.003 %); the difference is the agreement figure. The
+model leaves out the static difference between the calibration's null and the figure's (cal_null
+bench), and its noise is the noise bench's at 85 C at every corner.
+
+- **Icarus and Verilator parted after four power-ups.** Icarus takes a clock that starts high as a
+  rising edge at time 0 and drew one autozero noise sample there. Fix: no draw before the first
+  conversion. The two simulators now give the same codes over 1000 power-ups with noise (and the
+  unit test over 40).
+- **The first failure count was 50 to 57 in 10^4 at tt.** It held the latch offset at its 3-sigma
+  budget (40 mV) on every power-up, with the worst corner's preamp gain (162) and offset (122 uV)
+  at every corner: a static 0.031 % of G Vref. A failure rate is over parts, so the latch offset is
+  now drawn a power-up and each corner takes its own preamp figures: 1 in 10^4 at tt.
+- **trim_step reads the same step at every capacitor corner** (0.0509 %), since it converts the
+  bridge node's step with drawn sides and the typical edge. The model bench rescales it by Cb / C33
+  of kit capacitors measured at the corner: 0.0458 % with capacitors low and 0.0555 % high, as the
+  crossings' charge integration found.
+- **Open: at the ff corners the calibration fails 47 and 59 power-ups in 10^4** against the 4 stated
+  (architecture, section 4). With the ratio moved by -0.7 % the null of most failing parts lies
+  beyond code 31 (48 of the 59 at ff_hot end saturated), because with capacitors low code 31 gives
+  only +0.69 % (trim-range-cap-low). In the mismatch spread 8 and 9 fail there, with the preamp's
+  gain at 218 and 162 and its offset at 126 and 122 uV (preamp-gain). Both wait for the trim and
+  the preamp.
