@@ -120,9 +120,13 @@ plots:
 	    $(PLOTENV)/bin/pip install -q matplotlib; }
 	$(PLOTENV)/bin/python doc/plots.py build/signoff/micresidue
 
+# the stage model at typical: its parameters from the corner's block decks, gain agreement,
+# tone SFDR and the calibration's failures over power-ups
+MODEL_OUT  := build/signoff/micresidue.sim.model/spec/model
 model:
-	@echo "make $@: not built yet (the real-number model is a later part; it stands in signoff/pending)."
-	@exit 1
+	@$(SIM) model --corner tt --samples 0; status=$$?; \
+	cat $(MODEL_OUT)/tt/command.log; \
+	exit $$status
 
 # calibration logic through the stock OpenROAD flow, build/flow
 flow:
@@ -130,6 +134,8 @@ flow:
 
 lint:
 	verilator --lint-only -Wall --top-module calctl_cosim $(RTL)
+	verilator --lint-only --timing -Wall -Wno-PINCONNECTEMPTY --top-module model_tb \
+	    benches/model_tb.sv model/micresidue.sv rtl/calctl.sv
 	$(PYTHON) benches/gen_pwl.py --check
 
 unit:
