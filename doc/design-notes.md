@@ -527,3 +527,9 @@ bench), and its noise is the noise bench's at 85 C at every corner.
   only +0.69 % (trim-range-cap-low). In the mismatch spread 8 and 9 fail there, with the preamp's
   gain at 218 and 162 and its offset at 126 and 122 uV (preamp-gain). Both wait for the trim and
   the preamp.
+- **Planted fault for the model** (tests/faults/ota_pair_one_finger.patch, the input pair with one
+  finger a side). On a patched copy at tt the model bench reads a0_db 94.3 (97.9 clean), beta 0.448
+  (0.418) and tau_ns 4.80 (3.80), and still agrees on gain (0.0100 %). The settle bench misses at
+  ss_hot (0.169 %) and meets at tt (0.032 %) and ff_cold, so the settling row catches it. A first
+  try with the tail at a third of its fingers broke the loop deck's own operating-point check (output
+  common mode 72 mV off), so it moved no figure of the model.
