@@ -145,7 +145,7 @@ Review of the first circuit and of the plan's changes
      - Majorities of three could not reach one failure in 1000.
      - high
      - Majorities of five on the last two decisions, 38 cycles.
-     - tests/test_calctl.py; the failure rate over 10^4 power-ups waits for the model
+     - tests/test_calctl.py, logic bench; model bench over 10^4 power-ups a corner: 1 to 2 failures at tt and ss, 47 and 59 at ff_cold and ff_hot (open, signoff/pending, model-cal-failures)
    * - A2
      - The gain-error allocation summed to 0.104 %.
      - medium
@@ -193,4 +193,4 @@ Second review of the plan (cases)
      - The calibration budget counted rms noise as a bound.
      - high
      - Noise budgeted at a failure rate of 1 in 1000, majorities of five.
-     - tests/test_calctl.py; the failure rate waits for the model
+     - tests/test_calctl.py, logic bench; the model bench's failure count (open at the ff corners, signoff/pending)

@@ -31,9 +31,13 @@ ip/stage.spice wires the stage; ip/wires.spice and ip/core_wires.spice hold the 
 
 ## Results
 
-The figures below are from the sign-off run of this commit (`signoff run signoff/micresidue.toml`
-and `signoff run signoff/core.toml`, the last step of `make test`, on an 8-core machine shared with
-other runs). Corners: tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and
+The figures below are from the sign-off run of commit 68bc139 (`signoff run signoff/micresidue.toml`
+and `signoff run signoff/core.toml`, the last step of `make test`, run by .ci/run on a clean clone
+on an 8-core machine shared with other runs; later commits changed only documents and the
+reasons in signoff/pending). The
+datasheet (doc/datasheet.md) gives every figure at each corner.
+
+Corners: tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and
 capacitors high), ff_cold and ff_hot (1.9 V, -40 and 85 C, low). "Worst" is over the five corners;
 the mismatch rows are over 30 fixed seeds at tt. The stage benches simulate the schematic: the
 core is drawn and extracted, but its extraction still misses the settling row (below), so it is not
@@ -56,14 +60,21 @@ yet what the stage benches run.
 | bias_startup (98 to 102 %) | 99.99 % (ss_cold, 100 ns ramp) | 100.0 % | schematic | met |
 | gain_error_stretch (<= 0.05 %, stretch) | 0.0105 % (ff_cold) | 0.0058 % | schematic | met (gates nothing) |
 | phase_margin_core (>= 60 deg, core.toml) | 83.2 deg (ff_hot) | 84.3 deg | extracted core | met |
-| flow_violations (<= 0) | 0 | - | routed calctl (signoff sim, flow bench) | met |
-| flow_setup_slack (>= 0 ns) | 1.09 ns (slow) | - | routed calctl, extracted RC (signoff sim, flow bench) | met |
-| flow_hold_slack (>= 0 ns) | 0.25 ns (fast) | - | routed calctl, extracted RC (signoff sim, flow bench) | met |
-| model_agreement, sfdr, logic_bench, logic_reset | - | - | - | not built yet |
+| model_agreement (<= 0.03 %) | 0.0142 % (ff_cold) | 0.0094 % | model against schematic decks | met |
+| sfdr (>= 70 dB, stretch) | 91.3 dB (ff corners) | 91.7 dB | model | met (gates nothing) |
+| logic_bench (0 failures) | 0 of 88 cases | - | calctl around the model (Verilator) | met |
+| logic_reset (0 unknown outputs) | 0 | - | calctl (Icarus) | met |
+| flow_violations (<= 0) | 0 | - | routed calctl (flow bench) | met |
+| flow_setup_slack (>= 0 ns) | 1.09 ns (slow) | - | routed calctl, extracted RC (flow bench) | met |
+| flow_hold_slack (>= 0 ns) | 0.25 ns (fast) | - | routed calctl, extracted RC (flow bench) | met |
 
-The planted faults of this run were caught: sampling-capacitor units drawn a quarter of their area
-raise the noise to 222.7 to 254.8 uV (noise row), and a layout script that leaves the fingers of a
-multi-finger device unstrapped fails LVS. signoff/pending lists every row and part not met or not
+Both configurations end in SIGNOFF PASS. The four planted faults of this run were caught:
+sampling-capacitor units drawn a quarter of their area raise the noise to 222.7 to 254.8 uV (noise
+row), the OTA's input pair drawn with one finger a side leaves 0.169 % at 40 ns at ss_hot (settling
+row), the majority of five counted from four votes gives 14 failures in the logic bench, and a
+layout script that leaves the fingers of a multi-finger device unstrapped fails LVS. Note that
+signoff judged gain_error and settling on the schematic, since the stage benches do not run on the
+core's extraction yet (below and signoff/pending, core-extracted). signoff/pending lists every row and part not met or not
 built, with its reason; the calibration's record on mismatch seeds is in results/mc.txt, the block
 benches at the corner crossings in results/crossings.txt.
 
@@ -80,6 +91,23 @@ gain error is 0.060 % (tt), 0.049 % (ss_hot) and 0.050 % (ff_hot), and the settl
 (tt) but 0.099 % at ss_hot against 0.05 %: the outputs carry about 200 fF of wiring and the
 bootstrap gates 110 to 150 fF. doc/design-notes.md has the layout's attempts; doc/core_layout.png
 shows it.
+
+### The model and the calibration logic's checks
+
+model/micresidue.sv is a real-number SystemVerilog model of the stage with the transistors' timing
+against CLK: R = G(A, beta) Vin - D K(code) Vref + Vos, slew and a single pole in phi2, the trim
+step, the preamp path and a seeded input noise. The model bench (`make model` at tt, `signoff sim
+signoff/micresidue.toml model --corner C`) runs the loop, gain and trim_step decks at the corner,
+takes A0, beta, tau, slew, the trim step and K from them, and compares the model's closed-loop gain
+with the transistors' (model.gain_agree_pct). It also prints the SFDR of a -0.5 dBFS tone over 4096
+conversions and the calibration's failures over 10^4 power-ups a population, with rtl/calctl.sv
+unchanged around the model. The noise and preamp figures of each corner are typed in from runs of
+those benches, not simulated at the corner (signoff/pending, model-noise-preamp).
+
+The logic bench (benches/logic.py) runs calctl around the model in Verilator, 44 cases in a quiet
+and a noisy lane (nulls across and beyond the range, fixed decisions, resets in the middle of a
+calibration), and checks the sequence, the cycle count, done and the clock gate in every run. The
+same script runs the reset test in Icarus, which fails on any unknown output after reset.
 
 ### The calibration logic's flow
 
@@ -126,8 +154,8 @@ Other targets: `make corners` (the stage benches at every corner, recorded in re
 (the calibration at typical: chosen codes and remaining reference-term error of both ratio runs),
 `make core` (the core's layout, build/layout/core.gds), `make pex` (its C-only extraction),
 `make crossings` (the block benches at the corner crossings, results/crossings.txt). `make flow`
-(the calibration logic through the stock OpenROAD flow, build/flow). `make model` is not built yet
-and says so.
+(the calibration logic through the stock OpenROAD flow, build/flow), `make model` (the model bench at
+tt), `make plots` (the datasheet's curves from the last sign-off run's waveforms).
 
 The project needs the sign-off command `signoff` (installed on this machine; `signoff help`). It
 supplies the SKY130 models of each corner, runs the benches and judges every row of the locked
@@ -140,30 +168,36 @@ Verilator, Icarus Verilog, Magic, KLayout, Python 3 with NumPy, and for the flow
 ## CI time
 
 `make test` aims at 200 CPU-minutes, so that it ends within 30 minutes on 8 cores and within CI's
-120-minute limit on a 2-core machine. The sign-off run of this commit used 305 CPU-minutes (45.6
-minutes on 8 cores, shared with two other calibration runs for most of it), over that aim: the ten
-calibrations take 184 of them. signoff/pending carries this as open. The table gives each bench's
-CPU time from that run where the run records it (the cal bench's ngspice processes), and from the
-earlier runs of the same decks otherwise (`signoff sim`, one ngspice thread a run, at a load of 5 to
-9 on 8 cores).
+120-minute limit on a 2-core machine. The sign-off run of commit 68bc139 (.ci/run on a clean clone
+with an empty HOME, timed by the shell) took 44.4 minutes on 8 cores and 245.6 CPU-minutes (user
+and system), over that aim. The machine ran two other simulations beside it, and a cal run then
+cost 592 to 691 s of CPU against 376 s alone (tt, ratio +0.7 %). signoff/pending carries this as
+open. The table gives each bench's CPU time from that run where the run records it (the cal bench's
+ngspice processes and the totals), and from earlier `signoff sim` runs of the same decks otherwise
+(one ngspice thread a run, at a load of 5 to 9 on 8 cores).
 
 | bench | what CI runs | CPU a run (s) | CPU in all (min) | run |
 |---|---|---|---|---|
-| cal | 5 corners, two calibrations each | 1059 to 1164 | 184.2 | sign-off run of this commit |
+| cal | 5 corners, two calibrations each (reltol 1e-4) | 592 to 691 | 107.0 | sign-off run of 68bc139 |
 | gain | 5 corners, 10 conversions | 97 to 115 | 8.7 | signoff sim, earlier runs |
 | gain, mismatch | 30 samples at tt, 6 conversions | 69 (mean) | 34.4 | signoff sim, earlier runs |
 | function | 5 corners, 16 conversions | 144 to 214 | 14.4 | signoff sim, earlier runs |
 | settle | 5 corners, 4 conversions | 42 to 52 | 3.8 | signoff sim, earlier runs |
+| settle, planted fault | 5 corners | about 45 | 3.8 | as the settle bench |
 | loop | 5 corners | 52 to 72 | 5.2 | signoff sim, earlier runs |
 | noise | 5 corners at 85 C | 65 to 75 | 5.7 | signoff sim, earlier runs |
 | noise, planted fault | 5 corners at 85 C | about 70 | 5.8 | as the noise bench |
 | startup | 5 corners, two ramps | 1.4 to 2.0 | 0.2 | signoff sim, earlier runs |
-| loop_core, DRC, LVS, extraction, layout fault | 5 corners (core.toml) | - | 11.5 | sign-off run of this commit |
-| build, lint, unit tests | once | 22 | 0.4 | earlier runs |
+| model | 5 corners (loop, gain and trim_step decks, the model) | 168 to 204 | 15.5 | signoff sim, model bench |
+| logic, and its planted fault | once each | about 21 | 0.7 | signoff sim, logic bench |
 | flow | once | 159 | 2.7 | signoff sim, flow bench (user + system time) |
-| all of micresidue.toml | | | 293.5 | sign-off run of this commit (user + system time) |
+| loop_core, DRC, LVS, extraction, layout fault | 5 corners (core.toml) | - | 11.5 | earlier sign-off run |
+| build, lint, unit tests | once | 40 | 0.7 | earlier runs |
+| all of make test | | | 245.6 | sign-off run of 68bc139 (user + system time of .ci/run) |
 
-The stage benches (function, gain, settle) start from an operating point solved in phi1 (the bench
+The cal bench alone runs at reltol 1e-4, since its figure moved by at most 0.0001 % between 1e-4
+and 1e-5 at tt and ff_cold with both ratios (design notes, "Stage and benches"). The other decks
+keep reltol 1e-5. The stage benches (function, gain, settle) start from an operating point solved in phi1 (the bench
 clock starts high), which converges by gmin stepping at every corner. They run one idle cycle before
 the first conversion, and their transients use KLU and a 1 ns maximum step. A mismatch sample of the
 gain bench records six conversions (-0.6 V, both transitions, +0.6 V). Each of these changes was
@@ -177,5 +211,5 @@ notes, "Stage and benches").
   (figures from their waveforms), gen_pwl.py (their input sequences), the cal and loop_core command
   benches and the crossings configuration; rtl/ calctl.sv and its d_cosim wrapper; signoff/ the
   sign-off configurations, the limits copy and the pending list; tests/ the project's own tests and
-  the planted faults; results/ recorded sweeps; doc/ design notes, the design review table and the
-  layout picture.
+  the planted faults; results/ recorded sweeps; doc/ the datasheet, design notes, the design
+  review table, the plot script and the datasheet's pictures; model/ the real-number model.
