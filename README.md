@@ -34,8 +34,7 @@ ip/stage.spice wires the stage; ip/wires.spice and ip/core_wires.spice hold the 
 The figures below are from the sign-off run of commit 68bc139 (`signoff run signoff/micresidue.toml`
 and `signoff run signoff/core.toml`, the last step of `make test`, run by .ci/run on a clean clone
 on an 8-core machine shared with other runs; later commits changed only documents and the
-reasons in signoff/pending). The
-datasheet (doc/datasheet.md) gives every figure at each corner.
+reasons in signoff/pending). The datasheet (doc/datasheet.md) gives every figure at each corner.
 
 Corners: tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and
 capacitors high), ff_cold and ff_hot (1.9 V, -40 and 85 C, low). "Worst" is over the five corners;
