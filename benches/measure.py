@@ -41,7 +41,7 @@ READ_BEFORE = 0.5e-9  # read each value this long before the 50 % crossing of it
 
 # ---------------------------------------------------------------- reading
 
-def load(path, need):
+def load(path, need, scale="time", min_rows=10):
     """Read a wrdata file (single scale, vector names in the first line) into a dict of arrays."""
     try:
         with open(path) as f:
@@ -59,19 +59,19 @@ def load(path, need):
                     raise MeasureError(f"{path}:{n}: unparsed line: {line.strip()[:60]}")
     except OSError as e:
         raise MeasureError(f"cannot read {path}: {e}")
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: first column is not time (header {header[:3]})")
-    if len(rows) < 10:
+    if not header or header[0].lower() != scale:
+        raise MeasureError(f"{path}: first column is not {scale} (header {header[:3]})")
+    if len(rows) < min_rows:
         raise MeasureError(f"{path}: only {len(rows)} rows")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: NaN or infinite values")
 
     # wrdata prints nine digits, so two time points closer than that at a breakpoint print alike:
-    # keep the later of the two, and fail on a time that goes back
+    # keep the later of the two, and fail on a scale that goes back
     step = np.diff(data[:, 0])
     if np.any(step < 0):
-        raise MeasureError(f"{path}: time is not increasing")
+        raise MeasureError(f"{path}: {scale} is not increasing")
     data = data[np.append(step > 0, True)]
     out = {}
     for i, name in enumerate(header):

@@ -251,33 +251,11 @@ def feedback_factor(freq, tmag, amag, at=BETA_FREQ):
 
 
 def read_table(path, columns):
-    """A wrdata file (one scale, vector names in the first line) as a dict of arrays."""
+    """A frequency-scale wrdata file (vector names in the first line) as a dict of arrays."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as e:
-        raise BenchError(f"cannot read {path}: {e}")
-    if len(lines) < 3:
-        raise BenchError(f"{path}: only {len(lines)} lines")
-    header = [h.lower() for h in lines[0].split()]
-    rows = []
-    for n, line in enumerate(lines[1:], start=2):
-        parts = line.split()
-        if not parts:
-            continue
-        if len(parts) != len(header):
-            raise BenchError(f"{path}:{n}: {len(parts)} columns, header has {len(header)}")
-        try:
-            rows.append([float(p) for p in parts])
-        except ValueError:
-            raise BenchError(f"{path}:{n}: unparsed line")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: NaN or infinite values")
-    out = {h: data[:, k] for k, h in enumerate(header)}
-    missing = [c for c in columns if c not in out]
-    if missing:
-        raise BenchError(f"{path}: missing columns {missing}")
-    return out
+        return M.load(str(path), columns, scale="frequency", min_rows=2)
+    except M.MeasureError as e:
+        raise BenchError(str(e))
 
 
 def step_response(t, r, final, t_start):
