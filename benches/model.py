@@ -49,6 +49,16 @@ CORNER_FIGURES = {      # vn_in_uv, gain_vv, offset_uv
     "ff_cold": (171.72, 218.44, 125.77),
     "ff_hot":  (171.72, 161.94, 122.08),
 }
+# OTA gain at +-0.7 V differential output, from the ota bench at each corner (signoff sim,
+# schematic, its a0_pos_db and a0_neg_db). That deck solves each point of its sweep by gmin stepping
+# and takes about 3 CPU-minutes a corner, so it is not rerun here.
+OTA_EDGE_DB = {         # a0_pos_db, a0_neg_db
+    "tt":      (95.67, 95.67),
+    "ss_cold": (91.86, 91.86),
+    "ss_hot":  (85.93, 85.93),
+    "ff_cold": (98.50, 98.50),
+    "ff_hot":  (95.88, 95.88),
+}
 # The autozero's kT/C is that of the preamp's 200 fF input capacitors, both sides, at 85 C, as
 # the cal bench sizes it. The latch offset on the preamp path is drawn a power-up from the
 # comparator's budget (40 mV at 3 sigma), since the corner runs have no mismatch.
@@ -391,14 +401,18 @@ def part_draws(kerr, end, count, seed):
 def corner_figures(corner):
     if corner not in CORNER_FIGURES:
         raise BenchError(f"no noise and preamp figures for corner {corner}")
+    if corner not in OTA_EDGE_DB:
+        raise BenchError(f"no OTA gain at the output's edges for corner {corner}")
     noise_uv, gain, offset_uv = CORNER_FIGURES[corner]
-    return {"vn_rms": noise_uv * 1e-6, "pre_gain": gain, "vos_pre": -offset_uv * 1e-6}
+    a_pos_db, a_neg_db = OTA_EDGE_DB[corner]
+    return {"vn_rms": noise_uv * 1e-6, "pre_gain": gain, "vos_pre": -offset_uv * 1e-6,
+            "a_pos_db": a_pos_db, "a_neg_db": a_neg_db}
 
 
 def model_parameters(p):
     noise_az = math.sqrt(2.0 * BOLTZMANN * (NOISE_TEMP_C + 273.15) / PRE_CIN)
     return {
-        "A0_DB": p["a0_db"], "BETA": p["beta"], "TAU_NS": p["tau_ns"],
+        "A0_DB": p["a0_db"], "A_POS_DB": p["a_pos_db"], "A_NEG_DB": p["a_neg_db"], "BETA": p["beta"], "TAU_NS": p["tau_ns"],
         "SLEW_V_PER_NS": p["slew_v_per_ns"], "TRIM_STEP_PCT": p["trim_step_pct"],
         "HALF_STEP_PCT": p["half_step_pct"], "VN_RMS": p["vn_rms"], "VN_AZ_RMS": noise_az,
         "VOS_STAGE": p["vos"], "VOS_PRE": p["vos_pre"], "PRE_GAIN": p["pre_gain"],

@@ -3,6 +3,8 @@
 
 module model_tb #(
     parameter real A0_DB         = 90.0,
+    parameter real A_POS_DB      = 90.0,
+    parameter real A_NEG_DB      = 90.0,
     parameter real BETA          = 0.45,
     parameter real TAU_NS        = 3.0,
     parameter real SLEW_V_PER_NS = 0.5,
@@ -43,7 +45,7 @@ module model_tb #(
     );
 
     micresidue #(
-        .A0_DB(A0_DB), .A_POS_DB(A0_DB), .A_NEG_DB(A0_DB), .BETA(BETA), .TAU_NS(TAU_NS),
+        .A0_DB(A0_DB), .A_POS_DB(A_POS_DB), .A_NEG_DB(A_NEG_DB), .BETA(BETA), .TAU_NS(TAU_NS),
         .SLEW_V_PER_NS(SLEW_V_PER_NS), .TRIM_STEP_PCT(TRIM_STEP_PCT), .HALF_STEP_PCT(HALF_STEP_PCT),
         .VN_RMS(VN_RMS), .VN_AZ_RMS(VN_AZ_RMS), .VOS_STAGE(VOS_STAGE), .OFS_CAL(OFS_CAL),
         .VOS_PRE(VOS_PRE), .PRE_GAIN(PRE_GAIN), .VREF(VREF), .SEED(SEED)
@@ -60,7 +62,7 @@ module model_tb #(
     real               plan_vin, plan_res;
 
     micresidue #(
-        .A0_DB(A0_DB), .A_POS_DB(A0_DB), .A_NEG_DB(A0_DB), .BETA(BETA), .TAU_NS(TAU_NS),
+        .A0_DB(A0_DB), .A_POS_DB(A_POS_DB), .A_NEG_DB(A_NEG_DB), .BETA(BETA), .TAU_NS(TAU_NS),
         .SLEW_V_PER_NS(SLEW_V_PER_NS), .TRIM_STEP_PCT(TRIM_STEP_PCT), .HALF_STEP_PCT(HALF_STEP_PCT),
         .VN_RMS(0.0), .VN_AZ_RMS(0.0), .VOS_STAGE(VOS_STAGE), .OFS_HI(0.01), .OFS_LO(-0.01),
         .VREF(VREF), .SEED(SEED)

@@ -175,6 +175,15 @@ class CalibrationFailures(unittest.TestCase):
         with self.assertRaises(X.BenchError):
             X.corner_figures("ss_rc_low_hot")
 
+    def test_edge_gain_reaches_model(self):
+        f = X.corner_figures("ss_hot")
+        self.assertEqual((f["a_pos_db"], f["a_neg_db"]), X.OTA_EDGE_DB["ss_hot"])
+        p = dict(f, a0_db=96.0, beta=0.5, tau_ns=4.0, slew_v_per_ns=0.1, trim_step_pct=0.05,
+                 half_step_pct=0.025, vos=0.0, vref=0.6)
+        m = X.model_parameters(p)
+        self.assertEqual((m["A_POS_DB"], m["A_NEG_DB"]), X.OTA_EDGE_DB["ss_hot"])
+        self.assertLess(m["A_POS_DB"], m["A0_DB"])
+
     def test_part_draws(self):
         parts = X.part_draws(0.001, 0.007, 10000, 1)
         ratio, offset = parts[:, 0], parts[:, 1]

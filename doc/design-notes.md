@@ -497,6 +497,7 @@ the corner and a capacitor check, and derives the parameters:
 | kerr, Vref, Vos | gain deck, six conversions: reference-term error (mean of both transitions), Vref at the pins, the D = 0 region's offset | -0.0042 %, 598.4 mV |
 | TRIM_STEP_PCT, HALF_STEP_PCT | trim_step deck, rescaled by Cb / C33 of kit capacitors measured at the corner | 0.0505 %, -0.0251 % |
 | VN_RMS, PRE_GAIN, VOS_PRE | noise and preamp benches at the same corner, recorded in the bench | 163 uV, 233, -28 uV |
+| A_POS_DB, A_NEG_DB | ota bench at the same corner (a0_pos_db, a0_neg_db at +-0.7 V out), recorded in the bench | 95.67 dB |
 | latch offset | drawn a power-up, sigma 13.3 mV (40 mV at 3 sigma) | |
 
 The gain agreement compares the end-point slopes of the three regions of the gain deck's six
@@ -534,6 +535,11 @@ bench), and its noise is the noise bench's at 85 C at every corner.
   bridge node's step with drawn sides and the typical edge. The model bench rescales it by Cb / C33
   of kit capacitors measured at the corner: 0.0458 % with capacitors low and 0.0555 % high, as the
   crossings' charge integration found.
+- **The model ran without the OTA's compression.** Its testbench tied A_POS_DB and A_NEG_DB to
+  A0_DB, so 1 / A never rose towards the output's edges and the SFDR rested on slew and settling
+  alone. Fix: the testbench takes both as parameters, and the bench feeds the ota bench's gains at
+  +-0.7 V out at the corner (95.7 dB at tt, 85.9 dB at ss_hot). At ss_hot the model bench then gives
+  gain_agree_pct 0.0110, sfdr_db 92.0 and 2 failures in 10^4 (schematic decks).
 - **Open: at the ff corners the calibration fails 47 and 59 power-ups in 10^4** against the 4 stated
   (architecture, section 4). With the ratio moved by -0.7 % the null of most failing parts lies
   beyond code 31 (48 of the 59 at ff_hot end saturated), because with capacitors low code 31 gives
