@@ -14,11 +14,16 @@
 * ---- CORE WITH OPEN LOOPS
 * OTA pins on their own ports
 .subckt core_open VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
-+ SMP SMZ SMN SPP SPZ SPN IB PRE VIP VIM VCMFBO VCMFB VBCM
++ SMP SMZ SMN SPP SPZ SPN IB PRE VIP VIM VCMFBO VCMFBP VBCMP
 xsamp VDD VSS SINP SINN XM XP RESP RESN REFP REFN VCM P1E P1EB P1 P1B P2 P2B
 + SMP SMZ SMN SPP SPZ SPN sampnet
 xota  VDD VSS VIP VIM RESP RESN VCMFBO VBCM IB ota
 xcmfb RESP RESN VCM VBCM VCMFB P1 P1B P2 P2B VDD VSS PRE cmfb
+* VCMFB and VBCM stay inner nets, joined to their ports by 0 V sources, because core_wires.spice
+* loads xcore.VCMFB and xcore.VBCM. On a port those loads would make two floating nodes that
+* leave the operating point singular.
+vcmfb VCMFB VCMFBP 0
+vbcm  VBCM  VBCMP  0
 .ends core_open
 
 * ---- HELD STAGE
@@ -184,7 +189,9 @@ XBC   0 bcxm bct1 bootcopy
 .control
 set num_threads=1
 * boosted level late in phi2
-tran 0.1n 196n
+* A 1 ns maximum step reads the same level to six digits. The held copies are simulated too, so a
+* 0.1 ns step cost most of the run.
+tran 1n 196n
 let nt = length(v(bct1)) - 1
 let vt_lvl = v(bct1)[nt] - v(bcxm)[nt]
 if ( vt_lvl < 1.2 | vt_lvl > 1.9 )

@@ -214,6 +214,25 @@ each block's list. Figures name the bench and corner that made them (schematic, 
 - **A 5.3 Mohm gate path let Vgs sag 47 mV at ff_hot** through leakage. Fix: 1.07 Mohm.
 - **Intermediate `meas` results printed as `name = value` were judged as figures.** Fix: crossovers
   found by interpolation in the control block; diagnostics print as `info:` lines.
+- **The operating point converged only by ngspice's transient fallback** (loop and noise benches,
+  every corner, at each of the four operating points a loop run solves and the eight of a noise
+  run). ngspice reported a singular matrix at xh1.xcore.vbcm and xh2.xcore.vcmfb, and dynamic gmin,
+  true gmin and source stepping all failed. Cause: ip/core_wires.spice loads xcore.VCMFB and
+  xcore.VBCM, inner nets of the core, but the benches' core_open has them as ports, so each copy
+  gained two nodes held only by a wire capacitor. Fix: core_open keeps VCMFB and VBCM as inner
+  nets, joined to its ports by 0 V sources, and the wire loads sit on the real nets again. Every
+  operating point now converges by dynamic gmin stepping, and no run log holds a "Transient op"
+  line (loop at tt and ff_hot, noise at tt and ff_hot, the model bench's loop deck at tt and
+  ff_cold). The loop run took 65 s of CPU instead of 100 s at tt (64 instead of 105 s at ff_hot),
+  the noise run 83 instead of 158 s at tt (88 instead of 175 s at ff_hot).
+- **The bootstrap copy's transient cost most of a loop or noise run.** It simulates the two held
+  copies as well, at the 0.1 ns maximum step that ngspice takes from a 0.1 ns print step: 35 of the
+  46 s of analysis in a loop run at ff_hot. Fix: a 1 ns step (`tran 1n 196n`), which reads the same
+  boosted level (1.61909 V at ff_hot) and the same figures. The loop run then took 51 s at tt, the
+  noise run 59 s at tt and 61 s at ff_hot, with the same figures as above. The 6 fF wire load
+  now on VCMFB lowers the CM crossover from 27.6 to 27.0 MHz at tt (33.0 to 32.2 MHz at ff_hot).
+  The phase margins moved by less than 0.1 deg (85.78 to 85.81 deg at tt, 84.32 to 84.33 deg at
+  ff_hot) and the noise by less than 1 uV (163.0 to 163.9 uV at tt, 171.7 to 172.1 uV at ff_hot).
 
 ## Preamp, second cut
 
