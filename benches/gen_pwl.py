@@ -9,8 +9,7 @@ from measure import GAIN_PLAN, CAL_PLAN  # noqa: E402
 
 TPER = 200e-9
 EDGE = 1e-9
-FUNCTION_VINS = [-0.6, -0.5, -0.4, -0.3, -0.2, -0.17, -0.13, -0.05,
-                 0.05, 0.13, 0.17, 0.2, 0.3, 0.4, 0.5, 0.6]
+FUNCTION_VINS = [-0.6, -0.45, -0.3, -0.17, -0.13, -0.05, 0.05, 0.13, 0.17, 0.3, 0.45, 0.6]
 SETTLE_VINS = [0.6, -0.6, 0.6, -0.6]
 STAGE_T0 = 0.2e-6  # after one idle cycle
 CAL_T0 = 8.0e-6  # after the calibration

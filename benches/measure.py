@@ -20,7 +20,7 @@ figure is printed from an input that could not be read.
 Usage: measure.py KIND FILE [FILE ...] [--vdd V] [--from T] [options]
   function  staircase with own decisions: residue_err_mv, out_cm_mv, power_mw, conversions
   gain      forced decisions at the points of the gain bench: gain_err_pct, gain_dev_pct,
-            refterm_pretrim_pct, vref_mv (--plan mismatch: the six conversions of a mismatch sample)
+            refterm_pretrim_pct, vref_mv
   settle    full-scale steps: settle_err_pct
   cal       after calibration, one file per calibration run: refterm_err_pct, cal_cycles, cal_code
 """
@@ -334,19 +334,13 @@ def cal_null_figures(c, w, plan):
 
 PRE_LINEAR = 0.35  # preamp output (V, differential) below which it is taken as linear
 
-# the conversions of the gain bench, in the order it runs them, and the ends of its regions
-# (D = -1: -0.6 to -0.1 V, D = 0: -0.25 to +0.25 V, D = +1: +0.1 to +0.6 V)
+# the conversions of the gain bench, in the order it runs them, and the ends of its regions, which
+# end at the transitions (D = -1: -0.6 to -0.15 V, D = 0: -0.15 to +0.15 V, D = +1: +0.15 to +0.6 V)
 GAIN_PLAN = [
     ("m1", -0.60, -1), ("tm1", -0.15, -1), ("tm0", -0.15, 0),
     ("tp0", 0.15, 0), ("tp1", 0.15, 1), ("p2", 0.60, 1),
-    ("m2", -0.10, -1), ("z1", -0.25, 0), ("z2", 0.25, 0), ("p1", 0.10, 1),
 ]
-GAIN_REGIONS = {"m": ("m1", "m2"), "z": ("z1", "z2"), "p": ("p1", "p2")}
-
-# a mismatch sample records only the first six, whose regions end at the transitions
-# (D = -1: -0.6 to -0.15 V, D = 0: -0.15 to +0.15 V, D = +1: +0.15 to +0.6 V)
-GAIN_MISMATCH_PLAN = GAIN_PLAN[:6]
-GAIN_MISMATCH_REGIONS = {"m": ("m1", "tm1"), "z": ("tm0", "tp0"), "p": ("tp1", "p2")}
+GAIN_REGIONS = {"m": ("m1", "tm1"), "z": ("tm0", "tp0"), "p": ("tp1", "p2")}
 
 # the conversions that the cal bench runs after calibration, with the chosen code; G is the
 # slope between the two D = 0 conversions that the transitions use anyway
@@ -373,8 +367,6 @@ def main(argv=None):
                     help="first sampling instant of the measurement (s)")
     ap.add_argument("--period", type=float, default=200e-9)
     ap.add_argument("--settle", type=float, default=40e-9)
-    ap.add_argument("--plan", choices=["full", "mismatch"], default="full",
-                    help="gain: the whole plan, or the six conversions of a mismatch sample")
     a = ap.parse_args(argv)
     try:
         base = ["time", "clk", "xst.p1e", "p2e", "inp", "inn", "refp", "refn", "resp",
@@ -393,10 +385,8 @@ def main(argv=None):
                 raise MeasureError("gain takes one file")
             w = load(a.files[0], base)
             c = read_conversions(w, a.vdd, a.t_from)
-            plan, regions = ((GAIN_PLAN, GAIN_REGIONS) if a.plan == "full"
-                             else (GAIN_MISMATCH_PLAN, GAIN_MISMATCH_REGIONS))
-            g = gain_figures(c, plan, regions)
-            for k, (label, _, _) in enumerate(plan):
+            g = gain_figures(c, GAIN_PLAN, GAIN_REGIONS)
+            for k, (label, _, _) in enumerate(GAIN_PLAN):
                 print(f"# {label}: vin {c['vin'][k]*1e3:+9.3f} mV  D {c['d'][k]:+d}  "
                       f"R {c['res'][k]*1e3:+9.3f} mV")
             for region, value in g["slopes"].items():

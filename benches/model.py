@@ -109,14 +109,6 @@ def resolve(text, base, provided):
     return "\n".join(out)
 
 
-def edit_gain(body):
-    """The gain deck's mismatch plan: six conversions, whose regions end at the transitions."""
-    pattern = r"^\.param conversions=.*$"
-    if not re.search(pattern, body, re.M):
-        raise BenchError("the gain deck has no '.param conversions' line")
-    return re.sub(pattern, ".param conversions=6", body, count=1, flags=re.M)
-
-
 def edit_loop(body):
     """The loop deck, also writing |T| and |A| against frequency for the feedback factor."""
     lines = body.splitlines()
@@ -129,7 +121,7 @@ def edit_loop(body):
     return "\n".join(lines[:ends[0]] + extra + lines[ends[0]:])
 
 
-EDITS = {"gain": edit_gain, "loop": edit_loop, "trim_step": lambda body: body}
+EDITS = {"gain": lambda body: body, "loop": edit_loop, "trim_step": lambda body: body}
 
 
 def write_deck(name, header, netlist, work):
@@ -318,7 +310,7 @@ GAIN_FROM = 0.25e-6        # the gain deck's first sampling instant lies after t
 
 def gain_parameters(w, vdd):
     c = M.read_conversions(w, vdd, GAIN_FROM)
-    plan, regions = M.GAIN_MISMATCH_PLAN, M.GAIN_MISMATCH_REGIONS
+    plan, regions = M.GAIN_PLAN, M.GAIN_REGIONS
     g = M.gain_figures(c, plan, regions)
     by = M.check_plan(c, plan)
     rt = M.refterm(c, by, g["slopes"]["z"])
@@ -507,7 +499,7 @@ def bench(header, netlist, work, vdd, corner, power_ups):
 
     # GAIN AGAINST THE TRANSISTORS
     c = g["c"]
-    plan = M.GAIN_MISMATCH_PLAN
+    plan = M.GAIN_PLAN
     plan_file = work / "model" / "gain_plan.txt"
     plan_file.write_text("".join(f"{c['vin'][k]:.9e} {d}\n" for k, (_, _, d) in enumerate(plan)))
     run_model(exe, "+gain", f"+in={plan_file}", f"+out={work / 'model' / 'gain.out'}")
@@ -516,7 +508,7 @@ def bench(header, netlist, work, vdd, corner, power_ups):
         raise BenchError(f"the model converted {len(rows)} of the plan's {len(plan)} inputs")
     cm = {"vin": rows[:, 0], "d": rows[:, 1].astype(int), "res": rows[:, 2],
           "vref": np.full(len(rows), p["vref"])}
-    model_slopes = M.gain_figures(cm, plan, M.GAIN_MISMATCH_REGIONS)["slopes"]
+    model_slopes = M.gain_figures(cm, plan, M.GAIN_REGIONS)["slopes"]
     agree = gain_agreement(model_slopes, g["slopes"])
     for region in ("m", "z", "p"):
         print(f"# slope {region}: transistors {g['slopes'][region]:.7f}, model {model_slopes[region]:.7f}")

@@ -149,9 +149,6 @@ def gain_convs(gm, gz, gp, kp, km, vref=0.6, plan=M.GAIN_PLAN, cubic=0.0):
     return out
 
 
-PLANS = ((M.GAIN_PLAN, M.GAIN_REGIONS), (M.GAIN_MISMATCH_PLAN, M.GAIN_MISMATCH_REGIONS))
-
-
 class Gain(unittest.TestCase):
     def fig(self, plan=M.GAIN_PLAN, regions=M.GAIN_REGIONS, **kw):
         w = build(gain_convs(plan=plan, **kw))
@@ -159,31 +156,28 @@ class Gain(unittest.TestCase):
         return M.gain_figures(c, plan, regions)
 
     def test_known_gain(self):
-        for plan, regions in PLANS:
-            g = self.fig(plan, regions, gm=2.002, gz=2.002, gp=2.002, kp=1.001, km=1.001)
-            self.assertAlmostEqual(g["gain_err_pct"], 0.1, delta=1e-4)
-            self.assertAlmostEqual(g["gain_dev_pct"], 0.1, delta=1e-4)
-            self.assertAlmostEqual(g["refterm_pretrim_pct"], 0.0, delta=1e-4)
-            self.assertAlmostEqual(g["vref_mv"], 600.0, delta=1e-6)
+        g = self.fig(gm=2.002, gz=2.002, gp=2.002, kp=1.001, km=1.001)
+        self.assertAlmostEqual(g["gain_err_pct"], 0.1, delta=1e-4)
+        self.assertAlmostEqual(g["gain_dev_pct"], 0.1, delta=1e-4)
+        self.assertAlmostEqual(g["refterm_pretrim_pct"], 0.0, delta=1e-4)
+        self.assertAlmostEqual(g["vref_mv"], 600.0, delta=1e-6)
 
     def test_worst_region_both_orders(self):
-        for plan, regions in PLANS:
-            g = self.fig(plan, regions, gm=1.996, gz=2.0, gp=2.002, kp=1.0, km=1.0)
-            self.assertAlmostEqual(g["gain_err_pct"], 0.2, delta=1e-4)
-            self.assertAlmostEqual(g["gain_dev_pct"], -0.2, delta=1e-4)
-            g = self.fig(plan, regions, gm=2.002, gz=2.0, gp=1.996, kp=1.0, km=1.0)
-            self.assertAlmostEqual(g["gain_err_pct"], 0.2, delta=1e-4)
-            self.assertAlmostEqual(g["gain_dev_pct"], -0.2, delta=1e-4)
+        g = self.fig(gm=1.996, gz=2.0, gp=2.002, kp=1.0, km=1.0)
+        self.assertAlmostEqual(g["gain_err_pct"], 0.2, delta=1e-4)
+        self.assertAlmostEqual(g["gain_dev_pct"], -0.2, delta=1e-4)
+        g = self.fig(gm=2.002, gz=2.0, gp=1.996, kp=1.0, km=1.0)
+        self.assertAlmostEqual(g["gain_err_pct"], 0.2, delta=1e-4)
+        self.assertAlmostEqual(g["gain_dev_pct"], -0.2, delta=1e-4)
 
     def test_refterm_signed_worst_both_orders(self):
         # K/(G/2) - 1 is +0.3 % at +Vt and -0.2 % at -Vt, then the other way round
-        for plan, regions in PLANS:
-            g = self.fig(plan, regions, gm=2.0, gz=2.0, gp=2.0, kp=1.003, km=0.998)
-            self.assertAlmostEqual(g["refterm_pretrim_pct"], 0.3, delta=1e-4)
-            g = self.fig(plan, regions, gm=2.0, gz=2.0, gp=2.0, kp=0.998, km=1.003)
-            self.assertAlmostEqual(g["refterm_pretrim_pct"], 0.3, delta=1e-4)
-            g = self.fig(plan, regions, gm=2.0, gz=2.0, gp=2.0, kp=0.997, km=1.002)
-            self.assertAlmostEqual(g["refterm_pretrim_pct"], -0.3, delta=1e-4)
+        g = self.fig(gm=2.0, gz=2.0, gp=2.0, kp=1.003, km=0.998)
+        self.assertAlmostEqual(g["refterm_pretrim_pct"], 0.3, delta=1e-4)
+        g = self.fig(gm=2.0, gz=2.0, gp=2.0, kp=0.998, km=1.003)
+        self.assertAlmostEqual(g["refterm_pretrim_pct"], 0.3, delta=1e-4)
+        g = self.fig(gm=2.0, gz=2.0, gp=2.0, kp=0.997, km=1.002)
+        self.assertAlmostEqual(g["refterm_pretrim_pct"], -0.3, delta=1e-4)
 
     def test_refterm_against_half_gain(self):
         # K equal to G/2 is no error even when G is off by 0.5 %
@@ -191,38 +185,37 @@ class Gain(unittest.TestCase):
         self.assertAlmostEqual(g["refterm_pretrim_pct"], 0.0, delta=1e-4)
         self.assertAlmostEqual(g["gain_err_pct"], 0.5, delta=1e-4)
 
-    def test_mismatch_plan_is_the_first_six(self):
-        self.assertEqual(len(M.GAIN_MISMATCH_PLAN), 6)
-        self.assertEqual(M.GAIN_PLAN[:6], M.GAIN_MISMATCH_PLAN)
+    def test_plan_is_six_conversions(self):
+        self.assertEqual(len(M.GAIN_PLAN), 6)
+        self.assertEqual(len({label for label, _, _ in M.GAIN_PLAN}), 6)
 
-    def test_region_ends_of_each_plan(self):
-        # a cubic D = 0 line: the end-point slope is gz + cubic x^2 over -x..+x, so +0.2 % over
-        # +-0.25 V (whole plan) and +0.072 % over +-0.15 V (mismatch plan)
+    def test_region_ends(self):
+        # a cubic D = 0 line: the end-point slope is gz + cubic x^2 over -x..+x, so +0.072 % over
+        # +-0.15 V
         g = self.fig(gm=2.0, gz=2.0, gp=2.0, kp=1.0, km=1.0, cubic=0.064)
-        self.assertAlmostEqual(g["gain_dev_pct"], 0.2, delta=1e-4)
-        g = self.fig(M.GAIN_MISMATCH_PLAN, M.GAIN_MISMATCH_REGIONS,
-                     gm=2.0, gz=2.0, gp=2.0, kp=1.0, km=1.0, cubic=0.064)
         self.assertAlmostEqual(g["gain_dev_pct"], 0.072, delta=1e-4)
 
-    def test_mismatch_plan_on_a_whole_record(self):
-        w = build(gain_convs(1.9984, 2.0, 2.0, 1.003, 1.0))
+    def test_plan_on_a_longer_record(self):
+        convs = gain_convs(1.9984, 2.0, 2.0, 1.003, 1.0)
+        w = build(convs + [(-0.1, -1, convs[1][2] + 1.9984 * 0.05), (0.25, 0, 0.5)])
         c = M.read_conversions(w, VDD, 1.05e-6)
-        g = M.gain_figures(c, M.GAIN_MISMATCH_PLAN, M.GAIN_MISMATCH_REGIONS)
+        g = M.gain_figures(c, M.GAIN_PLAN, M.GAIN_REGIONS)
         self.assertAlmostEqual(g["gain_dev_pct"], -0.08, delta=1e-4)
         self.assertAlmostEqual(g["refterm_pretrim_pct"], 0.3, delta=1e-4)
 
-    def test_whole_plan_on_a_mismatch_record_fails(self):
-        w = build(gain_convs(2.0, 2.0, 2.0, 1.0, 1.0, plan=M.GAIN_MISMATCH_PLAN))
+    def test_short_record_fails(self):
+        w = build(gain_convs(2.0, 2.0, 2.0, 1.0, 1.0)[:5])
         c = M.read_conversions(w, VDD, 1.05e-6)
         with self.assertRaises(M.MeasureError):
             M.gain_figures(c, M.GAIN_PLAN, M.GAIN_REGIONS)
 
     def test_regions_that_the_plan_lacks_fail(self):
-        w = build(gain_convs(2.0, 2.0, 2.0, 1.0, 1.0, plan=M.GAIN_MISMATCH_PLAN))
+        w = build(gain_convs(2.0, 2.0, 2.0, 1.0, 1.0))
         c = M.read_conversions(w, VDD, 1.05e-6)
-        for regions in (M.GAIN_REGIONS, {"m": ("m1", "tm1"), "p": ("tp1", "p2")}):
+        for regions in ({"m": ("m1", "m2"), "z": ("tm0", "tp0"), "p": ("tp1", "p2")},
+                        {"m": ("m1", "tm1"), "p": ("tp1", "p2")}):
             with self.assertRaises(M.MeasureError):
-                M.gain_figures(c, M.GAIN_MISMATCH_PLAN, regions)
+                M.gain_figures(c, M.GAIN_PLAN, regions)
 
     def test_wrong_forced_decision_fails(self):
         # D = -1 read as 0 on m1, and D = 0 read as +1 on tm0
@@ -366,17 +359,15 @@ class Cli(unittest.TestCase):
         f = figures(r.stdout)
         self.assertAlmostEqual(f["residue_err_mv"], 1.0, delta=0.02)
 
-    def test_cli_gain_plans(self):
-        write(build(gain_convs(2.0, 2.003, 2.0, 1.0015, 1.0015, plan=M.GAIN_MISMATCH_PLAN)), self.path)
-        r = run_cli("gain", self.path, "--vdd", "1.8", "--from", "1.05e-6", "--plan", "mismatch")
+    def test_cli_gain(self):
+        write(build(gain_convs(2.0, 2.003, 2.0, 1.0015, 1.0015)), self.path)
+        r = run_cli("gain", self.path, "--vdd", "1.8", "--from", "1.05e-6")
         self.assertEqual(r.returncode, 0, r.stderr)
         f = figures(r.stdout)
         self.assertAlmostEqual(f["gain_dev_pct"], 0.15, delta=1e-4)
         self.assertAlmostEqual(f["refterm_pretrim_pct"], 0.0, delta=1e-4)
+        write(build(gain_convs(2.0, 2.003, 2.0, 1.0015, 1.0015)[:5]), self.path)
         r = run_cli("gain", self.path, "--vdd", "1.8", "--from", "1.05e-6")
-        self.assertNotEqual(r.returncode, 0)
-        self.assertNotIn("gain_err_pct", r.stdout)
-        r = run_cli("gain", self.path, "--vdd", "1.8", "--from", "1.05e-6", "--plan", "six")
         self.assertNotEqual(r.returncode, 0)
         self.assertNotIn("gain_err_pct", r.stdout)
 

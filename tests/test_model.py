@@ -266,10 +266,7 @@ class Decks(unittest.TestCase):
             with self.assertRaises(X.BenchError):
                 X.resolve(".include ../ip/none.spice\n", benches, set())
 
-    def test_gain_and_loop_edits(self):
-        self.assertIn(".param conversions=6\n", X.edit_gain("x\n.param conversions={a ? 6 : 10}\ny\n"))
-        with self.assertRaises(X.BenchError):
-            X.edit_gain("no plan\n")
+    def test_loop_edit(self):
         loop = X.edit_loop(".control\nrun\n.endc\n.end\n").splitlines()
         self.assertLess(loop.index("wrdata loop_beta.dat tmag amag"), loop.index(".endc"))
         with self.assertRaises(X.BenchError):
