@@ -65,6 +65,59 @@ each block's list. Figures name the bench and corner that made them (schematic, 
   at reltol 1e-5 wrote two rows with the time 2.40020000e-06, and measure.py failed with "time is
   not increasing". Fix: measure.py keeps the later of two rows printed with the same time, and
   still fails on a time that goes back.
+- **make test took 216.7 to 348.7 CPU-minutes against the 200 budgeted.** The cal bench and the
+  gain bench's 35 runs made most of it. In the whole-stage transients most time steps are a few
+  picoseconds long, on the edges of the logic, latch and switch-gate nodes. In the cal run at tt the
+  median step was 8 ps and only 15 % of the steps reached the 1 ns maximum (a 3 ns maximum saved
+  nothing). There the step is set by the charge tolerance, reltol times chgtol (1e-14 C by default),
+  far below what those nodes need. Fixes, in this order, each run alone at tt and one other corner
+  and compared with the run before it (schematic, `signoff sim`, one ngspice thread a run on the
+  shared machine):
+  - Records. The function bench's staircase has 12 inputs (-0.6, -0.45, -0.3, -0.17, -0.13, -0.05 V
+    and their mirrors), still 20 mV either side of each threshold. The gain bench records the six
+    conversions at every corner that a mismatch sample already used, so G is the end-point slope of
+    each region up to the transitions (-0.6 to -0.15 V, -0.15 to +0.15 V, +0.15 to +0.6 V).
+  - Charge tolerance. The cal and function decks set chgtol 1e-12 C. The gain and settle decks
+    set 1e-13 C, so charges above 0.1 pC (the sampling capacitors) keep the relative tolerance.
+    With 1e-12 C the gain bench moved gain_err_pct by 0.0049 % at ff_cold (0.0114 to 0.0163 %),
+    and the D = -1 and D = +1 slopes parted by 0.003 %, so it was not taken there.
+
+  | bench, change | corner | figures before | figures after | CPU s before, after |
+  |---|---|---|---|---|
+  | function, 12 inputs | tt | 0.0802 mV, 0.7455 mW | 0.0802 mV, 0.7452 mW | 168, 121 |
+  | function, 12 inputs | ff_cold | 0.1282 mV, 0.7755 mW | 0.1282 mV, 0.7753 mW | 267, 188 |
+  | gain, six conversions | tt | 0.00579 %, -0.00472 % | 0.00634 %, -0.00421 % | 188, 63 |
+  | gain, six conversions | ff_cold | 0.01052 %, -0.00585 % | 0.01142 %, -0.00508 % | 173, - |
+  | function, chgtol 1e-12 | tt | 0.0802 mV, 0.7452 mW | 0.1091 mV, 0.7455 mW | 121, 69 |
+  | function, chgtol 1e-12 | ff_cold | 0.1282 mV, 0.7753 mW | 0.0966 mV, 0.7751 mW | 188, 99 |
+  | gain, chgtol 1e-13 | tt | 0.00634 %, -0.00421 % | 0.00630 %, -0.00412 % | 83, 51 |
+  | gain, chgtol 1e-13 | ff_cold | 0.01142 %, -0.00508 % | 0.01144 %, -0.00503 % | -, 63 |
+  | settle, chgtol 1e-13 | tt | 0.00208 % | 0.00222 % | 59, 32 |
+  | settle, chgtol 1e-13 | ss_hot | 0.00312 % | 0.00296 % | 65, 35 |
+  | cal, chgtol 1e-12 | tt | 0.01226 %, 38.25, codes 2 and 30 | 0.01238 %, 38.25, codes 2 and 30 | 933, 538 |
+  | cal, chgtol 1e-12 | ff_cold | 0.03774 %, 38.25, codes 0 and 31 | 0.03773 %, 38.25, codes 1 and 31 | 1473, 588 |
+
+  The gain figures are gain_err_pct and refterm_pretrim_pct, the function figures residue_err_mv
+  and power_mw, the cal figures refterm_err_pct, cal_cycles and the codes of the +0.7 % and
+  -0.7 % runs. The gain bench's "before" of the six conversions is the ten-conversion record read
+  with the six-conversion plan. At ff_cold the +0.7 % calibration ended at code 1 (+0.0232 %)
+  instead of code 0 (-0.0217 %, sat), since its null lies halfway between the two codes. The
+  worse run, and so the figure, is the -0.7 % run's at code 31 in both. Over the 30 mismatch
+  seeds at tt the gain bench with chgtol 1e-13 gives gain_sigma 0.00596 % and refterm_spread
+  -0.0636 to +0.0514 %, against 0.0060 % and -0.064 to +0.051 % in the sign-off run of 68bc139
+  (49 s of CPU a sample, two runs at a time). No figure moved by 10 % of its limit. Note that
+  the CPU time of one run varies by up to 1.7 times with the machine's load, so the gain and
+  settle rows at tt compare two runs made one after the other. The planted faults are still
+  caught: the quarter-area sampling units give 237.8 uV (noise, tt) and the one-finger input pair
+  0.169 % (settle, ss_hot).
+  - Model bench. It runs the same loop, gain and trim_step decks, so it gains from the loop deck's
+    operating point and step (next block's notes) and from the gain deck's record and tolerance:
+    135 s of CPU instead of 229 s at tt (loop deck 49 instead of 115 s, gain deck 54 instead of
+    82 s). gain_agree_pct moved from 0.00938 to 0.00934 % at tt and from 0.01418 to 0.01419 % at
+    ff_cold (the latter before the loop deck's 1 ns step, which left the loop's figures as they
+    were), and tau_ns from 3.800 to 3.822 ns at tt.
+  - The cal null bench (no row) needed no change. Its operating point converges by dynamic gmin
+    stepping at tt and ff_hot and by true gmin stepping at ss_cold, with the clock starting high.
 
 ## Amplifier core (ota, cmfb, bias)
 
