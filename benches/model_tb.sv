@@ -3,8 +3,8 @@
 
 module model_tb #(
     parameter real A0_DB         = 90.0,
-    parameter real A_POS_DB      = 90.0,
-    parameter real A_NEG_DB      = 90.0,
+    parameter real A_POS_DB      = A0_DB,
+    parameter real A_NEG_DB      = A0_DB,
     parameter real BETA          = 0.45,
     parameter real TAU_NS        = 3.0,
     parameter real SLEW_V_PER_NS = 0.5,
