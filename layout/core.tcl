@@ -4,6 +4,8 @@ set pdk_magic [file join $env(PDK_ROOT) sky130A libs.tech magic]
 # ---- GRID AND RULES (um)
 set snap_grid 0.005
 set col_pitch 0.7      ;# riser columns (met3 0.33 wide, 0.37 apart)
+set bridge_pitch 1.8   ;# columns that end in a via4 pad
+set bridge_gap 3.2     ;# metal5 bridges (1.6 wide, 1.6 apart)
 set track_pitch 0.5    ;# channel tracks (met2 0.28 wide)
 set power_width 1.0
 set gap_n 0.8          ;# between NMOS device cells
@@ -36,6 +38,12 @@ proc via3 {x y} {
     r metal3 [expr {$x-0.2}] [expr {$y-0.31}] [expr {$x+0.2}] [expr {$y+0.31}]
     r metal4 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
     r via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+# a bridge between two blocks runs on metal5, so that it can cross their metal4
+proc via4 {x y} {
+    r metal4 [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}]
+    r via4 [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}]
+    r metal5 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
 }
 proc riser {x y1 y2 {layer metal3}} {
     set lo [expr {min($y1,$y2) - 0.165}]; set hi [expr {max($y1,$y2) + 0.165}]
@@ -266,9 +274,15 @@ proc ordered {list} {
             set vb [join [lrange [split [lindex $v 0] .] 0 end-1] .]
             if {$vb eq $a} { lappend ua $v } elseif {$vb eq $b} { lappend ub $v }
         }
+        # A B B A, then B A A B, and so on
         set ia 0; set ib 0
-        foreach p {0 1 1 0 1 0 0 1} {
-            if {$p == 0} { lappend out [lindex $ua $ia]; incr ia } else { lappend out [lindex $ub $ib]; incr ib }
+        for {set k 0} {$k < [llength $ua] + [llength $ub]} {incr k} {
+            set p [expr {($k % 4 == 0 || $k % 4 == 3) ^ (($k / 4) % 2)}]
+            if {$ib >= [llength $ub] || ($p && $ia < [llength $ua])} {
+                lappend out [lindex $ua $ia]; incr ia
+            } else {
+                lappend out [lindex $ub $ib]; incr ib
+            }
         }
     }
     return $out
@@ -546,7 +560,7 @@ proc plan_cap_row {x0 row} {
     set uw [expr {$mx2 - $mx1}]; set uh [expr {$my2 - $my1}]
     set px [expr {$uw + $cap_gap}]; set py [expr {$uh + $cap_gap}]
     set n [llength $row]
-    set draws {}; set cols {}; set pins {}
+    set draws {}; set cols {}; set pins {}; set ties {}
     set top_edge [expr {1.0 + 3 * $py}]
     for {set q 0} {$q < 3} {incr q} {
         for {set k 0} {$k < $n + 2} {incr k} {
@@ -567,7 +581,11 @@ proc plan_cap_row {x0 row} {
             }
             set u [expr {($q == 1 && $k >= 1 && $k <= $n) ? [lindex $row [expr {$k-1}]] : ""}]
             if {$u eq ""} {
-                lappend draws [list rect metal4 [expr {min($top_in,[lindex $strip 0])}] [expr {$ys-0.5}] [expr {max($top_in,[lindex $strip 1])}] [expr {$ys+0.5}]]
+                set xa [expr {min($top_in,[lindex $strip 0])}]; set xb [expr {max($top_in,[lindex $strip 1])}]
+                lappend draws [list rect metal4 $xa [expr {$ys-0.5}] $xb [expr {$ys+0.5}]]
+                set xv [snapv [expr {($xa + $xb) / 2.0}]]
+                lappend draws [list via4 $xv [snapv $ys]]
+                dict set ties $q,$k [list $xv [snapv $ys]]
                 continue
             }
             lassign $unit_node($u) top bot
@@ -580,7 +598,12 @@ proc plan_cap_row {x0 row} {
             lappend pins [list $bot $gb]
         }
     }
-    return [list [expr {($n + 2) * $px + $cap_gap}] $cols $draws $pins $top_edge]
+    # The dummies are tied to VSS through a metal5 ring over them, because floating plates leave
+    # the operating point without a DC solution.
+    lassign [dict get $ties 0,0] xl yb; lassign [dict get $ties 2,[expr {$n+1}]] xr yt
+    foreach y [list $yb $yt] { lappend draws [list rect metal5 [expr {$xl-0.8}] [expr {$y-0.8}] [expr {$xr+0.8}] [expr {$y+0.8}]] }
+    foreach x [list $xl $xr] { lappend draws [list rect metal5 [expr {$x-0.8}] [expr {$yb-0.8}] [expr {$x+0.8}] [expr {$yt+0.8}]] }
+    return [list [expr {($n + 2) * $px + $cap_gap}] $cols $draws $pins $top_edge [list $xl $yb]]
 }
 
 # ---- BUILD
@@ -588,7 +611,8 @@ set cap_pairs {{xcmfb/xcs1 xcmfb/xcs2} {xcmfb/xcc1 xcmfb/xcc2}}
 # A cell of device rows between two channels, drawn region by region from the left. opts:
 #   row     the sampling row of this cell, above its upper channel
 #   export  nets that leave the cell: metal4 pins from their tracks up to the cell's top edge,
-#           in columns at the cell's left edge
+#           in columns at the cell's left edge; or columns over the cell's height for a bridge,
+#           at its left or right edge or before a region (before:REGION)
 #   below   {region cellname width pins top}: two copies of that cell hung under the lower
 #           channel at the region's start, the second one mirrored, pins rising into the channel
 set supplies {vdd vss}
@@ -618,7 +642,7 @@ proc channel_of {kind} { return [expr {$kind in {n r} ? "n" : "p"}] }
 
 proc build {cellname regions opts} {
     global draw conn cell geom col_pitch gap_n gap_p row_margin track_pitch power_width supplies \
-           unit_node mirror_net
+           unit_node mirror_net bridge_pitch bridge_gap
     set draw {}; set conn(n) {}; set conn(p) {}
     set feeds {}; set cap_blocks {}; set exports {}; set rowpins {}; set belows {}; set bpins {}; set bridges {}
     set opt_row [expr {[dict exists $opts row] ? [dict get $opts row] : {}}]
@@ -642,7 +666,7 @@ proc build {cellname regions opts} {
     set brname ""
     if {[llength $opt_below]} {
         lassign $opt_below brname blocks
-        foreach blk $blocks {
+        foreach blk [concat {*}$blocks] {
             lassign $blk bc bwidth bp btop bside flip
             foreach p $bp {
                 set net [lindex $p 0]
@@ -682,13 +706,19 @@ proc build {cellname regions opts} {
     # exported nets: one column each at the left edge
     set x0 0.5
     set reserved_all {}
-    foreach e [lsort -index 1 $opt_export] {
+    set listed [lsort -index 1 $opt_export]
+    if {[llength $opt_row]} {
+        set listed [concat [lsearch -all -inline -not -index 0 $listed vss] [lsearch -all -inline -index 0 $listed vss]]
+    }
+    foreach e $listed {
         lassign $e net where
         if {$where eq "right"} { lappend rights $net; continue }
-        set xc [snapv [expr {$x0 + 0.35}]]
+        if {[string match before:* $where]} continue
+        set pitch [expr {$where eq "left" || ($net eq "vss" && [llength $opt_row]) ? $::bridge_pitch : $col_pitch}]
+        set xc [snapv [expr {$x0 + $pitch / 2.0}]]
         lappend exports [list $net $xc [expr {[dict exists $uses $net n] ? "n" : "p"}] $where]
         lappend reserved_all $xc
-        set x0 [expr {$x0 + $col_pitch}]
+        set x0 [expr {$x0 + $pitch}]
     }
     if {[llength $opt_export]} { set x0 [expr {$x0 + 1.0}] }
 
@@ -696,6 +726,14 @@ proc build {cellname regions opts} {
         lassign $reg rname runits
         set reserved_n $reserved_all; set reserved_p $reserved_all
         set x [expr {$x0 + 0.5}]
+        foreach e $opt_export {
+            lassign $e net where
+            if {$where ne "before:$rname"} continue
+            set xc [snapv [expr {$x + $bridge_pitch / 2.0}]]
+            lappend exports [list $net $xc [expr {[dict exists $uses $net n] ? "n" : "p"}] $where]
+            lappend reserved_n $xc; lappend reserved_p $xc
+            set x [expr {$x + $bridge_pitch}]
+        }
         if {[dict exists $ft_region $rname]} {
             foreach net [dict get $ft_region $rname] {
                 set xc [snapv [expr {$x + 0.35}]]
@@ -711,7 +749,7 @@ proc build {cellname regions opts} {
         set xc $xr
         set caps [lmap u $runits {if {[lindex $u 1] eq "c"} {lindex $u 0} else continue}]
         if {[llength $opt_row] && [lindex $opt_row 0] in $caps} {
-            lassign [plan_cap_row $xc $opt_row] w cols draws pins top
+            lassign [plan_cap_row $xc $opt_row] w cols draws pins top dummy_tie
             lappend cap_blocks [list $cols $draws $top]
             foreach c $cols { lappend reserved_p [lindex $c 1] }
             foreach p $pins { lappend rowpins [list {*}$p $top] }
@@ -739,18 +777,35 @@ proc build {cellname regions opts} {
         set xend [expr {max($xend, $xc)}]
 
         # blocks under the lower channel
+        # each column of blocks is stacked downwards, its blocks centred; a lower block's pins
+        # rise beside the blocks above it
         if {$brname eq $rname} {
             set left $xr
-            foreach blk $blocks {
-                lassign $blk bc bwidth bp btop bside flip
-                lappend belows [list $bc $left $flip $bwidth $btop]
-                foreach p $bp {
-                    set pin [block_pin $p $left $bwidth $flip]
-                    lappend bpins $pin
-                    lappend reserved_n [lindex $pin 1]
+            foreach column $blocks {
+                set cw 0.0
+                foreach blk $column { set cw [expr {max($cw, [lindex $blk 1])}] }
+                set dy 0.0; set above {}
+                foreach blk $column {
+                    lassign $blk bc bwidth bp btop bside flip bbottom
+                    set bl [snapv [expr {$left + ($cw - $bwidth) / 2.0}]]
+                    lappend belows [list $bc $bl $flip $bwidth $btop $dy]
+                    foreach p $bp {
+                        set pin [block_pin $p $bl $bwidth $flip]
+                        foreach a $above {
+                            if {[lindex $pin 1] > [lindex $a 0] - 1.0 && [lindex $pin 1] < [lindex $a 1] + 1.0} {
+                                error "core.tcl: pin [lindex $pin 0] of $bc rises through the block above it"
+                            }
+                        }
+                        lappend bpins [list {*}$pin $dy]
+                        lappend reserved_n [lindex $pin 1]
+                    }
+                    foreach p $bside {
+                        lappend bridges [list {*}[block_pin $p $bl $bwidth $flip] [expr {-$dy}] [expr {$bbottom - $btop - $dy}]]
+                    }
+                    lappend above [list $bl [expr {$bl + $bwidth}]]
+                    set dy [expr {$dy + $btop - $bbottom + 3.0}]
                 }
-                foreach p $bside { lappend bridges [block_pin $p $left $bwidth $flip] }
-                set left [expr {$left + $bwidth + 3.0}]
+                set left [expr {$left + $cw + 3.0}]
             }
             set xend [expr {max($xend, $left)}]
         }
@@ -772,10 +827,10 @@ proc build {cellname regions opts} {
         }
         set x0 [expr {max($xn, $xp, $xend) + 2.0}]
     }
-    foreach net $rights {
-        set xc [snapv [expr {$x0 + 0.35}]]
+    foreach net [lreverse $rights] {
+        set xc [snapv [expr {$x0 + $bridge_pitch / 2.0}]]
         lappend exports [list $net $xc [expr {[dict exists $uses $net n] ? "n" : "p"}] right]
-        set x0 [expr {$x0 + $col_pitch}]
+        set x0 [expr {$x0 + $bridge_pitch}]
     }
     if {[llength $rights]} { set x0 [expr {$x0 + 1.0}] }
     set width $x0
@@ -864,6 +919,13 @@ proc build {cellname regions opts} {
         run_draws [lindex $b 1] $y_cap
         set top [expr {max($top, $y_cap + [lindex $b 2])}]
     }
+    if {[info exists dummy_tie]} {
+        lassign $dummy_tie xt yt
+        set xs [lindex [lsearch -inline -index 0 $exports vss] 1]
+        set yt [expr {$y_cap + $yt}]
+        r metal5 [expr {$xs-0.8}] [expr {$yt-0.8}] [expr {$xt+0.8}] [expr {$yt+0.8}]
+        via4 $xs $yt
+    }
     load $cellname
     foreach ch {n p} {
         dict for {net ab} $spans($ch) {
@@ -922,29 +984,54 @@ proc build {cellname regions opts} {
     }
     set ybelow [expr {$edge(n) - 1.0}]
     foreach b $bpins {
-        lassign $b net x
+        lassign $b net x dy
         set yt $ytrack(n,$net)
-        riser $x $ybelow $yt metal4
+        riser $x [expr {$ybelow - $dy}] $yt metal4
         via3 $x $yt; via2 $x $yt
     }
     foreach b $belows {
-        lassign $b bc left flip bw bt
-        set oy [expr {$ybelow - $bt}]
+        lassign $b bc left flip bw bt dy
+        set oy [expr {$ybelow - $dy - $bt}]
         if {$flip} { place $bc [expr {$left + $bw}] $oy h } else { place $bc $left $oy }
     }
-    set ybridge [expr {$ybelow - 2.0}]
-    set bridge_at {}
-    foreach b $bridges {
-        lassign $b net x
-        if {[dict exists $bridge_at $net]} {
-            set x1 [dict get $bridge_at $net]
-            r metal4 [expr {min($x,$x1)-0.165}] [expr {$ybridge-0.2}] [expr {max($x,$x1)+0.165}] [expr {$ybridge+0.2}]
-        } else {
-            dict set bridge_at $net $x
+
+    # bridges: the two side columns of a net joined on metal5, as high as both columns reach, a
+    # net and its mirror image at the same height
+    set ends [dict create]
+    foreach b $bridges { dict lappend ends [lindex $b 0] [lrange $b 1 3] }
+    set order [lsort -real -index 1 [lmap net [dict keys $ends] {
+        list $net [tcl::mathfunc::min {*}[lmap e [dict get $ends $net] {lindex $e 0}]]}]]
+    set used {}; set bridge_at [dict create]
+    foreach item $order {
+        set net [lindex $item 0]
+        set list [dict get $ends $net]
+        if {[llength $list] != 2} { error "core.tcl: net $net has [llength $list] side columns to bridge" }
+        lassign $list e1 e2
+        set x1 [expr {min([lindex $e1 0], [lindex $e2 0])}]; set x2 [expr {max([lindex $e1 0], [lindex $e2 0])}]
+        set ytop [expr {$ybelow + min([lindex $e1 1], [lindex $e2 1]) - 2.0}]
+        set ylow [expr {$ybelow + max([lindex $e1 2], [lindex $e2 2]) + 1.5}]
+        set image [expr {[dict exists $mirror_net $net] ? [dict get $mirror_net $net] : ""}]
+        set y ""
+        if {[dict exists $bridge_at $image]} { set y [lindex [dict get $bridge_at $image] 2] }
+        set candidates [concat $y [lmap k [lsearch -all [lrepeat 200 0] 0] {expr {$ytop - $k * $bridge_gap}}]]
+        set y ""
+        foreach c $candidates {
+            if {$c eq "" || $c > $ytop + 1e-6 || $c < $ylow} continue
+            set free 1
+            foreach u $used {
+                lassign $u uy ux1 ux2
+                if {abs($uy - $c) < $bridge_gap - 1e-6 && $ux1 < $x2 + $bridge_gap && $ux2 > $x1 - $bridge_gap} { set free 0 }
+            }
+            if {$free} { set y [snapv $c]; break }
         }
+        if {$y eq ""} { error "core.tcl: no height for the bridge of $net" }
+        lappend used [list $y $x1 $x2]
+        via4 $x1 $y; via4 $x2 $y
+        r metal5 [expr {$x1-0.8}] [expr {$y-0.8}] [expr {$x2+0.8}] [expr {$y+0.8}]
+        dict set bridge_at $net [list $x1 $x2 $y]
     }
     save $cellname
-    return [list $width $pins $top [array get ytrack] $spans(n) $spans(p) $side_out $bridge_at $ybridge]
+    return [list $width $pins $top [array get ytrack] $spans(n) $spans(p) $side_out $bridge_at $ybottom]
 }
 
 proc run_draws {list dy} {
@@ -955,6 +1042,7 @@ proc run_draws {list dy} {
             rect  { lassign $d op layer x1 y1 x2 y2; r $layer $x1 [expr {$y1+$dy}] $x2 [expr {$y2+$dy}] }
             via1  { lassign $d op x y dir; via1 $x [expr {$y+$dy}] $dir }
             via2  { lassign $d op x y; via2 $x [expr {$y+$dy}] }
+            via4  { lassign $d op x y; via4 $x [expr {$y+$dy}] }
         }
     }
 }
@@ -1011,31 +1099,59 @@ set in_side [dict create]
 foreach u [concat $side(m) $side(p)] { dict set in_side [lindex $u 0] 1 }
 foreach u $units { if {[lindex $u 1] eq "c"} { set unit_node([lindex $u 0]) [lindex $u 4] } }
 
-# nets of the plate-a cell that the rest of the core also uses
+# The plate-a cell is drawn as side p and placed right of the middle column; its mirror image,
+# side m, is placed left, so that both cells' switches face the bootstraps in the middle.
+# nets of the plate-a cell that the rest of the core also uses; the OTA input and the bootstrapped
+# gates leave it on its inner edge
 set inside [dict create]; set outside [dict create]
 foreach u $units {
-    set where [expr {[lsearch -exact -index 0 $side(m) [lindex $u 0]] >= 0 ? "inside" : "outside"}]
+    set where [expr {[lsearch -exact -index 0 $side(p) [lindex $u 0]] >= 0 ? "inside" : "outside"}]
     if {[dict exists $in_side [lindex $u 0]] && $where eq "outside"} continue
     foreach n [lindex $u 4] { dict set $where $n 1 }
 }
 set export {}
-foreach n [dict keys $inside] {
+foreach n [lsort -decreasing [dict keys $inside]] {
     if {([dict exists $outside $n] || $n in [dict get $sub core ports]) && ![regexp {^xsamp/b\d+$} $n]} {
-        lappend export [list $n [expr {$n eq "xm" ? "right" : "top"}]]
+        lappend export [list $n [expr {[regexp {^(xp|xsamp/g\d+)$} $n] ? "left" : "top"}]]
     }
 }
-lassign [build side [list [list side $side(m)]] [dict create row $side_row(m) export $export]] \
-    side_w side_pins side_top - - - side_side
+lassign [build side [list [list side $side(p)]] [dict create row $side_row(p) export $export]] \
+    side_w side_pins side_top - - - side_side - side_bottom
+
+# ---- BOOTSTRAPS
+# Each bootstrap serves a main switch on one side and its counterpart on the other, so both sit in
+# one cell between the two plate-a cells, above the OTA; the gates leave it on metal5 bridges.
+set boot_regions {}
+foreach k {1 3} {
+    lappend boot_regions [list boot$k [lmap u $units {
+        if {[lindex $u 2] eq "xsamp" && ![dict exists $in_side [lindex $u 0]] &&
+            [lsearch -regexp [lindex $u 4] "^xsamp/((t|q|bt)$k|(g|m)$k$k?)\$"] >= 0} {set u} else continue}]]
+}
+set in_boot [dict create]
+set boot_nets [dict create]
+foreach reg $boot_regions { foreach u [lindex $reg 1] { dict set in_boot [lindex $u 0] 1; foreach n [lindex $u 4] { dict set boot_nets $n 1 } } }
+set right_nets [dict create]
+foreach u $side(p) { foreach n [lindex $u 4] { dict set right_nets $n 1 } }
+set export {}
+foreach n [lsort [dict keys $boot_nets]] {
+    if {[regexp {^xsamp/(t|q|bt|m)\d+$} $n]} continue
+    set where top
+    if {[regexp {^xsamp/g\d+$} $n]} { set where [expr {[dict exists $right_nets $n] ? "right" : "left"}] }
+    lappend export [list $n $where]
+}
+lassign [build boot $boot_regions [dict create export $export]] boot_w boot_pins boot_top - - - boot_side - boot_bottom
 
 # The OTA's regions: each gain booster beside the cascode it drives and the node it senses, the
-# M side left and the P side right of the input pair, tail and bias, so that the boosters' nets
-# stay a few microns long.
+# M side left and the P side right of the input pair and tail, so that the boosters' nets stay a
+# few microns long. The top sources and PMOS cascodes sit next to the pair, which keeps the folding
+# nodes short; the tail, the bias and the replica are drawn apart, at the left.
 set ota_groups {
-    {xota/xm3 xota/xbps1 xota/xbps2 xota/xbpa1 xota/xbpb1 xota/xbpt1 xota/xbpc1 xota/xbpc2 xota/xbpm1 xota/xbpm2 xota/xm5}
-    {xota/xm9 xota/xbns1 xota/xbns2 xota/xbna1 xota/xbnb1 xota/xbnt1 xota/xbnc1 xota/xbnc2 xota/xbnm1 xota/xbnm2 xota/xm7}
     {}
+    {xota/xm9 xota/xbns1 xota/xbns2 xota/xbna1 xota/xbnb1 xota/xbnt1 xota/xbnc1 xota/xbnc2 xota/xbnm1 xota/xbnm2 xota/xm7}
+    {xota/xbpm2 xota/xbpm1 xota/xbpc2 xota/xbpc1 xota/xbpt1 xota/xbpa1 xota/xbps2 xota/xbps1 xota/xbpb1 xota/xm5 xota/xm3}
+    {xota/xm1 xota/xm2}
+    {xota/xm4 xota/xm6 xota/xbpb2 xota/xbps4 xota/xbps3 xota/xbpa2 xota/xbpt2 xota/xbpc4 xota/xbpc3 xota/xbpm4 xota/xbpm3}
     {xota/xm8 xota/xbnm4 xota/xbnm3 xota/xbnc4 xota/xbnc3 xota/xbnt2 xota/xbnb2 xota/xbna2 xota/xbns4 xota/xbns3 xota/xm10}
-    {xota/xm6 xota/xbpm4 xota/xbpm3 xota/xbpc4 xota/xbpc3 xota/xbpt2 xota/xbpb2 xota/xbpa2 xota/xbps4 xota/xbps3 xota/xm4}
 }
 set ota_units [lmap u $units {if {[lindex $u 2] eq "xota"} {set u} else continue}]
 set ota_regions {}
@@ -1044,7 +1160,7 @@ set k 0
 foreach g $ota_groups {
     if {[llength $g]} {
         set list {}
-        foreach name $g { foreach u $ota_units { if {[lindex $u 0] eq $name} { lappend list $u } } }
+        foreach name $g { foreach u $ota_units { if {[lindex [split [lindex $u 0] .] 0] eq $name} { lappend list $u } } }
     } else {
         set list [lmap u $ota_units {if {[join [lrange [split [lindex $u 0] .] 0 0] .] ni $grouped} {set u} else continue}]
     }
@@ -1053,29 +1169,31 @@ foreach g $ota_groups {
 }
 set export {}
 foreach n {vdd vss resp resn vcmfb vbcm ib} { lappend export [list $n top] }
-lappend export {xm left} {xp right}
+lappend export {xm before:ota3} {xp before:ota4}
 lassign [build ota $ota_regions [dict create export $export guard {xm xp resp resn vcmfb vbcm}]] \
-    ota_w ota_pins ota_top - - - ota_side
+    ota_w ota_pins ota_top - - - ota_side - ota_bottom
 
 set main_regions {}
 foreach rname {xcmfb xsamp} {
-    lappend main_regions [list $rname [lmap u $units {if {[lindex $u 2] eq $rname && ![dict exists $in_side [lindex $u 0]]} {set u} else continue}]]
+    lappend main_regions [list $rname [lmap u $units {
+        if {[lindex $u 2] eq $rname && ![dict exists $in_side [lindex $u 0]] && ![dict exists $in_boot [lindex $u 0]]} {set u} else continue}]]
 }
-set blocks [list [list side $side_w $side_pins $side_top $side_side 0] \
-                 [list ota $ota_w $ota_pins $ota_top $ota_side 0] \
-                 [list side $side_w $side_pins $side_top $side_side 1]]
+set blocks [list [list [list side $side_w $side_pins $side_top $side_side 1 $side_bottom]] \
+                 [list [list boot $boot_w $boot_pins $boot_top $boot_side 0 $boot_bottom] \
+                       [list ota $ota_w $ota_pins $ota_top $ota_side 0 $ota_bottom]] \
+                 [list [list side $side_w $side_pins $side_top $side_side 0 $side_bottom]]]
 lassign [build core $main_regions [dict create below [list xsamp $blocks] \
     guard {resp resn vcmfb vbcm xcmfb/a1 xcmfb/a2 xcmfb/b1 xcmfb/b2}]] \
-    core_w core_pins core_top ytracks span_n span_p - bridge_at ybridge
+    core_w core_pins core_top ytracks span_n span_p - bridge_at
 
 # ---- PORTS
 load core
 array set yt $ytracks
 foreach p [dict get $sub core ports] {
     if {[dict exists $bridge_at $p]} {
-        set x [dict get $bridge_at $p]
-        box ${x}um ${ybridge}um ${x}um ${ybridge}um
-        label $portcase(core,$p) FreeSans 0.1 0 0 0 c metal4
+        lassign [dict get $bridge_at $p] x - y
+        box ${x}um ${y}um ${x}um ${y}um
+        label $portcase(core,$p) FreeSans 0.1 0 0 0 c metal5
         port make
         continue
     }

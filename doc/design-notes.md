@@ -360,7 +360,9 @@ We draw the core from its schematic: each device is a kit device cell from Magic
 placed in an NMOS row above a lower channel and a PMOS row below an upper channel, with one metal2
 track a net in each channel and metal3 risers. Figures below are from the C-only extraction
 (`signoff extract signoff/core.toml core`) and from `signoff sim signoff/micresidue.toml BENCH
---corner tt` with the core's layout key set on a scratch copy.
+--corner C --samples 0`, with the core's layout key set on a scratch copy up to the third layout
+and in the configuration itself since the fourth, so that the stage benches simulate the
+extracted core (`--schematic` still runs them on the schematic).
 
 - **Plate-a parasitics did not match between main and counterpart.** With all devices in one pair
   of rows, the static parasitics of the plates differed by Cp1 - Cp11 + Cp3 - Cp33 = -8.45 fF, which
@@ -388,12 +390,56 @@ track a net in each channel and metal3 risers. Figures below are from the C-only
   and the residue missed by 23.5 % at ss_hot. Without them the gate nets carry 110 to 150 fF. The
   extraction now gives gain_err_pct 0.060 (tt), 0.049 (ss_hot), 0.050 (ff_hot) and settle_err_pct
   0.019 (tt), 0.099 (ss_hot) (gain and settle benches on a scratch copy with the core's layout key).
-- **Open: settling at ss_hot on the extraction, 0.099 % against 0.05 %.** The residue settles with
-  about 5.7 ns at ss_hot, where the budget allows 3.6 ns: each output carries about 200 fF of
-  wiring and the bootstrap gate nets 110 to 150 fF, because the shared bootstraps sit in the main
-  rows, far from both of their switches. The next layout puts each bootstrap between the two
-  plate-a cells and shortens the output routes. Until then the stage benches run on the schematic,
-  and settling and gain error on the extraction stay in signoff/pending.
+- **Settling at ss_hot on the extraction, 0.099 % against 0.05 %.** The residue settled with about
+  5.7 ns at ss_hot, where the budget allows 3.6 ns: each output carried about 200 fF of wiring and
+  the bootstrap gate nets 110 to 150 fF, because the shared bootstraps sat in the main rows, far
+  from both of their switches. Removing classes of the extracted capacitance from the netlist of a
+  settle run (ss_hot) showed no single cause: without the gate and bootstrap nets' wiring the
+  residue read 0.067 %, without the OTA's inner nets 0.064 %, without the outputs 0.070 %,
+  without XM and XP 0.071 %, and 0.003 % with no wiring at all. Fix (fourth layout), each step
+  checked on the extraction:
+  - The bootstraps leave the main rows for a cell of their own (each bootstrap with its gates'
+    discharge devices), placed between the two plate-a cells above the OTA. The plate-a cell is
+    drawn as side p and its mirror image placed left as side m, so that both cells' switches face
+    the middle. Gates, XM and XP leave the plate-a cells on columns at their inner edges and cross
+    to the bootstraps and the OTA on metal5 bridges, a net and its mirror image at the same height.
+    The gate nets now carry 59 to 69 fF, the boosted nodes 52 to 53 fF, and q1, q3 18 fF (from 75
+    to 99 fF). Settling at ss_hot went from 0.084 % to 0.063 % (settle, ss_hot).
+  - The OTA's top sources and PMOS cascodes sit beside the input pair, M side left and P side
+    right, and XM and XP rise in columns on either side of the pair instead of at the OTA's edges.
+    The folding nodes went from 89 and 105 fF to 54 and 69 fF, XM and XP from 99 and 82 fF to 80
+    and 75 fF, and settling at ss_hot to 0.031 %.
+  - The tail moves out of the pair's region to the bias at the OTA's left, so that fp no longer
+    runs past it (fp 58 fF).
+
+  Plate-a balance on this layout: Cp1 - Cp11 + Cp3 - Cp33 = 0.000 fF (a1 and a11 57.0 fF, a3 and
+  a33 50.4 fF). `signoff run signoff/core.toml` passes: DRC in Magic and KLayout, LVS, the planted
+  gate-strap fault caught by LVS, and phase_margin_core 83.6 (ff_hot) to 85.5 deg (ss_cold).
+  The stage benches on this extraction (one run a bench and corner, no mismatch; CPU is user plus
+  system time of the whole `signoff sim` run, extraction included):
+
+  | corner | settle_err_pct | gain_err_pct | settle CPU (s) | gain CPU (s) |
+  |---|---|---|---|---|
+  | tt | 0.0091 | 0.0423 | 87 | 170 |
+  | ss_cold | **0.0589** | 0.0420 | 73 | 170 |
+  | ss_hot | 0.0296 | 0.0298 | 69 | 165 |
+  | ff_cold | 0.0039 | 0.0563 | 79 | 178 |
+  | ff_hot | 0.0039 | 0.0438 | 82 | 199 |
+
+  On the schematic the settle bench took 48 s (ss_hot) and 52 s (ss_cold) of CPU.
+- **The stage benches' operating point fell back to a transient on the extraction.** The dummy
+  capacitors had both plates tied together and nothing else, so each dummy was a net with no DC
+  path; gmin and source stepping failed and ngspice needed its transient fallback (settle, ss_hot).
+  Fix: the dummies of each sampling row are tied to VSS through a metal5 ring over them. Dynamic
+  gmin stepping now converges on the extraction at every corner run.
+- **Open: settling at ss_cold on the extraction, 0.059 % against 0.05 %.** The residue overshoots
+  at ss_cold even on the schematic (0.621 V at 20 ns for a 0.6015 V final value, settle bench),
+  and settles to 0.002 % there. On the extraction the amplification starts later (0.095 V against
+  0.30 V at 4 ns) and the ring that follows is still 0.06 % high at 40 ns. With the OTA's inner
+  wiring taken out of the extracted netlist the residue reads 0.018 % (layout before the tail
+  move), without the folding nodes and the tail alone 0.036 %, without the boosters' nets 0.040 %.
+  The folding nodes and the boosters' nets therefore set what is left, and the next layout must
+  shorten them further.
 
 ## Corner crossings
 
