@@ -426,7 +426,21 @@ extracted core (`--schematic` still runs them on the schematic).
   | ff_cold | 0.0039 | 0.0563 | 79 | 178 |
   | ff_hot | 0.0039 | 0.0438 | 82 | 199 |
 
-  On the schematic the settle bench took 48 s (ss_hot) and 52 s (ss_cold) of CPU.
+  On the schematic the settle bench took 48 s (ss_hot) and 52 s (ss_cold) of CPU, the gain bench
+  144 s (tt). At tt the function bench reads residue_err_mv 1.49, out_cm_mv 12.7 and power_mw
+  0.771 on the extraction (287 s of CPU), against 0.085 mV, 3.2 mV and 0.747 mW on the schematic
+  (187 s). The cal bench (after `make cosim`) reads refterm_err_pct 0.0212 with codes 1 (ratio
+  +0.7 %) and 29 (ratio -0.7 %) in 38.25 cycles, at 846 and 843 s of ngspice CPU a run on a
+  loaded machine, against 592 to 691 s in the sign-off run of 68bc139. A whole run on the
+  extraction therefore costs more CPU time than on the schematic: about 18 % more in the gain
+  bench, which CI runs for 30 mismatch samples, and up to 40 % more in the calibration.
+- **The planted circuit faults patch ip/ but the stage benches read the layout.** The OTA's
+  one-finger pair (tests/faults/ota_pair_one_finger.patch) would leave the old layout in the
+  fault's copy, so its extraction would not show the fault. Fix: both circuit faults have
+  build = "make core", which redraws the core from the patched schematic (the script reads its
+  sizes and counts from ip/, and its common-centroid order now takes any count of units). In a
+  copy with the patch and `make core`, LVS matches and the settle bench on the extraction reads
+  0.183 % at tt (0.0091 % without the fault).
 - **The stage benches' operating point fell back to a transient on the extraction.** The dummy
   capacitors had both plates tied together and nothing else, so each dummy was a net with no DC
   path; gmin and source stepping failed and ngspice needed its transient fallback (settle, ss_hot).
