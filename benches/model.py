@@ -65,14 +65,6 @@ MODEL_SEED = 1
 
 DECKS = ("loop", "gain", "trim_step")
 
-# TRIM STEP AT THE CAPACITOR CORNER
-# trim_step scales the bridge node's step by Cb and C33 taken from drawn sides with the typical
-# edge (its 'let cb' and 'let c33' lines), while the kit's MIM is ca (W + dw)(L + dw) with dw set
-# by the capacitor corner. The step is rescaled by Cb / C33 of kit capacitors of the bridge's and
-# C33's sizes, measured at the corner.
-MIM = "sky130_fd_pr__cap_mim_m3_1"
-BRIDGE = ("ip/trim.spice", r"^xcb\s+X\s+y\s")
-C33 = ("ip/sampnet.spice", r"^xc33\w*\s+a33\s+b33\s")
 MODEL_SOURCES = ["benches/model_tb.sv", "model/micresidue.sv", "rtl/calctl.sv"]
 
 
@@ -186,56 +178,6 @@ def need(figures, deck, names):
 
 
 # ---------------------------------------------------------------- parameters
-
-def mim_sizes(path, pattern):
-    """(w, l) of each MIM instance whose line matches pattern."""
-    sizes = []
-    for line in Path(path).read_text().splitlines():
-        if re.match(pattern, line, re.I) and MIM in line:
-            w = re.search(r"\bw=([\d.]+)", line)
-            l = re.search(r"\bl=([\d.]+)", line)
-            if not w or not l or re.search(r"\b(m|mult)=(?!1\b)", line):
-                raise BenchError(f"{path}: cannot read the size of: {line.strip()}")
-            sizes.append((float(w.group(1)), float(l.group(1))))
-    if not sizes:
-        raise BenchError(f"{path}: no capacitor matches {pattern}")
-    return sizes
-
-
-def trim_deck_capacitors(text):
-    """The bridge and C33 capacitances (F) that trim_step takes from its 'let' lines."""
-    values = []
-    for name in ("cb", "c33"):
-        m = re.search(rf"^let {name} = ([\d.e+-]+)\*\(([\d.]+)\+([\d.]+)\)\^2\s*$", text, re.M)
-        if not m:
-            raise BenchError(f"trim_step has no 'let {name} = CA*(SIDE+EDGE)^2' line")
-        values.append(float(m.group(1)) * (float(m.group(2)) + float(m.group(3))) ** 2)
-    return values
-
-
-def capacitor_deck(header, bridge, c33):
-    """A deck that measures kit capacitors of the given sizes at the corner, at 1 MHz."""
-    lines = ["model bench: bridge and C33 capacitors at the corner", f".include {header}"]
-    for name, sizes in (("cb", bridge), ("c33", c33)):
-        lines.append(f"v{name} n{name} 0 dc 0 ac 1")
-        lines += [f"x{name}{k} n{name} 0 {MIM} w={w} l={l}" for k, (w, l) in enumerate(sizes)]
-    lines += [".control", "set num_threads=1", "ac lin 1 1meg 1meg",
-              "let cb_f = abs(i(vcb))/(2*pi*1e6)", "let c33_f = abs(i(vc33))/(2*pi*1e6)",
-              'echo "cb_f = $&cb_f"', 'echo "c33_f = $&c33_f"', ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def trim_scale(corner, deck):
-    """Factor from trim_step's figures to the corner's capacitors."""
-    cb, c33 = corner
-    cb_deck, c33_deck = deck
-    if min(cb, c33, cb_deck, c33_deck) <= 0:
-        raise BenchError("a trim capacitance is not positive")
-    scale = (cb / c33) / (cb_deck / c33_deck)
-    if not 0.7 < scale < 1.3:
-        raise BenchError(f"trim step scale {scale:.3f} is implausible")
-    return scale
-
 
 def feedback_factor(freq, tmag, amag, at=BETA_FREQ):
     """|T| / |A| at `at`, interpolated in log frequency."""
@@ -475,11 +417,6 @@ def bench(header, netlist, work, vdd, corner, power_ups):
 
     # BLOCK RUNS
     decks = {name: write_deck(name, header, netlist, work) for name in DECKS}
-    caps = work / "capacitors" / "capacitors.sp"
-    caps.parent.mkdir(parents=True, exist_ok=True)
-    caps.write_text(capacitor_deck(header, mim_sizes(ROOT / BRIDGE[0], BRIDGE[1]),
-                                   mim_sizes(ROOT / C33[0], C33[1])))
-    decks["capacitors"] = caps
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(zip(decks, pool.map(run_deck, decks.values())))
     for name, (_, cpu) in results.items():
@@ -492,11 +429,7 @@ def bench(header, netlist, work, vdd, corner, power_ups):
     step, half = need(results["trim_step"][0], "trim_step", ["trim_step_pct", "trim_hs_pct"])
     if not step > 0 or not half < 0:
         raise BenchError("the trim step is not positive or the half step not negative")
-    scale = trim_scale(need(results["capacitors"][0], "capacitors", ["cb_f", "c33_f"]),
-                       trim_deck_capacitors((ROOT / "benches" / "trim_step.sp").read_text()))
-    p["trim_step_pct"], p["half_step_pct"] = step * scale, half * scale
-    print(f"# trim step {step:.5f} % in the trim_step deck, {p['trim_step_pct']:.5f} % with the "
-          f"corner's capacitors (x {scale:.4f})")
+    p["trim_step_pct"], p["half_step_pct"] = step, half
     w = M.load(str(decks["gain"].parent / "gain.dat"),
                ["time", "clk", "xst.p1e", "p2e", "inp", "inn", "refp", "refn", "resp", "resn",
                 "vcm", "dp", "dn"])

@@ -184,40 +184,6 @@ class CalibrationFailures(unittest.TestCase):
         self.assertTrue(np.array_equal(parts, X.part_draws(0.001, 0.007, 10000, 1)))
 
 
-class TrimAtCorner(unittest.TestCase):
-    def test_scale_known_answer(self):
-        # typical edge 0.15 um: Cb (1.65)^2, C33 2 (11.22)^2 against the deck's (15.81)^2
-        ca = 2e-15
-        corner = (ca * 1.65 ** 2, ca * 2 * 11.22 ** 2)
-        deck = (ca * 1.65 ** 2, ca * 15.81 ** 2)
-        self.assertAlmostEqual(X.trim_scale(corner, deck), 15.81 ** 2 / (2 * 11.22 ** 2), places=12)
-        self.assertAlmostEqual(X.trim_scale(corner, deck), 0.99277, places=5)
-        # capacitors high (edge 0.245 um): the bridge grows more than C33
-        high = (ca * 1.745 ** 2, ca * 2 * 11.315 ** 2)
-        self.assertAlmostEqual(X.trim_scale(high, deck), 1.0918, places=4)
-        with self.assertRaises(X.BenchError):
-            X.trim_scale((0.0, 1e-12), deck)
-        with self.assertRaises(X.BenchError):
-            X.trim_scale((2 * corner[0], corner[1]), deck)
-
-    def test_sizes_and_deck_lines(self):
-        with tempfile.TemporaryDirectory() as d:
-            path = Path(d) / "trim.spice"
-            path.write_text(f"xcb X y {X.MIM} w=1.5 l=1.5 mult=1 ; bridge\nxcb40 y pb4 {X.MIM} w=2 l=2\n")
-            self.assertEqual(X.mim_sizes(path, X.BRIDGE[1]), [(1.5, 1.5)])
-            path.write_text(f"xcb X y {X.MIM} w=1.5 l=1.5 mult=2\n")
-            with self.assertRaises(X.BenchError):
-                X.mim_sizes(path, X.BRIDGE[1])
-            path.write_text("* nothing\n")
-            with self.assertRaises(X.BenchError):
-                X.mim_sizes(path, X.BRIDGE[1])
-        cb, c33 = X.trim_deck_capacitors("let cb = 2e-15*(1.5+0.15)^2\nlet c33 = 2e-15*(15.66+0.15)^2\n")
-        self.assertAlmostEqual(cb, 5.445e-15, places=20)
-        self.assertAlmostEqual(c33, 2e-15 * 15.81 ** 2, places=20)
-        with self.assertRaises(X.BenchError):
-            X.trim_deck_capacitors("let cb = 5.4e-15\n")
-
-
 class Reading(unittest.TestCase):
     def test_figures(self):
         self.assertEqual(X.parse_figures("info: x\na0_db = 97.9\n  b = -1e-3 \n"), {"a0_db": 97.9, "b": -1e-3})
