@@ -2,21 +2,22 @@
 * (micresidue architecture, sections 2 and 3; design review B3, B5).
 * X is the OTA input of this side (XM for side m, XP for side p). Bridge Cb (c0 on X) feeds node y;
 * on y sit 31 binary units (bits T4..T0 = 16/8/4/2/1), a one-unit dummy, the half-step unit (HS)
-* and 9 shunt units tied to VCM; y is reset to VCM in phi1 (P1).
+* and a shunt to VCM; y is reset to VCM in phi1 (P1).
 * Phase 2 (SP or SN high, selects gated by P2): bit 1 -> this side's level (SP: REFP, SN: REFN),
 * bit 0 -> the other side's (SP: REFN, SN: REFP); the dummy always on the other side's level;
 * HS high -> the HS unit on the other side's level. Phase 1 and SZ: every unit plate at VCM.
 * Net charge at X = Cue (Vr - VCM) (2 code - 32 - HS): code 16 adds nothing, one code = 2 units.
-* Unit Cu: cap_mim_m3_1 2 x 2 um = (2.15)^2 x 2 = 9.25 fF. Bridge Cb 1.5 x 1.5 um = 5.45 fF.
-* Node y total Cy = Cb + 42 Cu + Cp = 5.45 + 388.3 + Cp; Cp, the bridge node's own parasitic, is
-* estimated at 8 fF (42 top plates and their wiring ~6 fF, Cb's bottom plate ~0.5 fF, reset gate
-* junctions ~1.5 fF), so Cy = 401.7 fF and the effective unit at X is
-*   Cue = Cu Cb / Cy = 9.25 x 5.45 / 401.7 = 0.1253 fF = 0.0251 % of C33 (0.500 pF).
-* Step dependence on the bridge-node parasitic: dCue/Cue = -dCp/Cy = -0.25 % per fF of Cp; the 9
-* shunt units make Cy large so that an error of 8 fF in Cp moves the step by only 2 %. Building the
-* shunt from the same unit keeps Cue proportional to Cu over the cap corners (the small unit's edge
-* term gives about -7 % / +7 % relative to K at cap low / high).
-* Capacitance added at X: Cb (Cy - Cb)/Cy = 5.37 fF (beta falls by about 0.5 %).
+* Step and its corners: the kit's MIM is ca (W + dw)(L + dw), dw 0.15 um (0.055 low, 0.245 high).
+* The step Cb Cu / (Cy C33) loses ca, but not dw: a 2 um square moves with dw by 0.93 um^-1 in
+* ln C, C33's 11.07 um units by 0.18. Cb and Cu, both 2 um units, give 1.86 against C33, so Cy must
+* follow dw by 1.68 for the step to stay put; the 2 um units on y give 0.93, the 1 um shunt caps
+* 1.74. The shunt of 120 small caps brings Cy to 1.36: the step moves -3.5 % / +3.6 % from typical
+* with capacitors low / high (-9.7 % / +10 % with the first cut's 1.5 um bridge, whose range then
+* missed -0.8 % / +0.75 % with capacitors low).
+* Cu = 2 (2.15)^2 = 9.25 fF, Cb = Cu, shunt 120 x 2 (1.15)^2 = 317.4 fF; Cy = Cb + 33 Cu + shunt
+* + Cp = 631.9 fF + Cp, Cp (y's own wiring and top plates) estimated at 8 fF, so
+*   Cue = Cu Cb / Cy = 0.1337 fF = 0.0265 % of C33 (0.504 pF): step 0.053 % (tt), 0.051 % (low).
+* Capacitance added at X: Cb (Cy - Cb)/Cy = 9.1 fF (beta falls by about 0.8 %).
 * Switching: the two levels are made once per trim. Node own is REFP with SP, REFN with SN, VCM
 * otherwise; node oth is REFN with SP, REFP with SN, VCM otherwise; each through three LVT
 * transmission gates (every plate within +-0.35 V of VCM, L1) from a break-before-make decode.
@@ -26,37 +27,25 @@
 * Code timing: the code changes on CLK's fall, ~2 ns before the selects rise and near P1's fall (y's
 * release). Own and oth are then both at VCM, so a code change only swaps a plate between two VCM
 * nodes; the plates stay at VCM until SP or SN rises, apart from a ~40 mV kick of the mux gates
-* that dies within ~1 ns (its trace on y at the release is the SP / SN spread below).
-* Devices: 73 MOSFETs (the first cut with a decoder and three gates per group had 183).
+* that dies within ~1 ns.
+* Devices: 73 MOSFETs.
 * Ports: VDD VSS X REFP REFN VCM P1 P1B SP SZ SN T4 T3 T2 T1 T0 HS
-* Checked: benches/trim_step.sp (ngspice, no wiring on y; figures in % of K; the code changes
-* 0.5 ns before P1 falls, from its complement):
-*   tt:      code 16 -0.0008, step 0.0509, code 0 -0.813, code 31 +0.763 (SN +0.766), HS -0.0253,
-*            missing 10 ns into phi2 < 1e-5
-*   ss_cold: code 16 -0.0023, step 0.0509, code 0 -0.814, code 31 +0.763 (SN +0.765), HS -0.0256,
-*            missing 10 ns into phi2 < 1e-5
-*   ff_hot:  code 16 +0.0017, step 0.0510, code 0 -0.812, code 31 +0.764 (SN +0.765), HS -0.0247,
-*            missing 10 ns into phi2 < 1e-5
-*   tt with the code held (no change in phi1): code 16 +0.0002, step 0.0510, code 0 -0.815,
-*   code 31 +0.764 with SP and with SN, HS -0.0255 (the first cut's figures); the SP / SN spread
-*   above (0.003) is the code-change kick (see the VCM gates).
 .subckt trim VDD VSS X REFP REFN VCM P1 P1B SP SZ SN T4 T3 T2 T1 T0 HS
 
 * ---- bridge and reset of the bridge node y
-xcb X y sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=1                                               ; bridge 5.45 fF, c0 (light plate) on X
-xsyn y P1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58            ; y to VCM in phi1; small: y is 0.4 pF, ~90 ns to settle
+xcb X y sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1                                                   ; bridge: one unit 9.25 fF, c0 (light plate) on X
+xsyn y P1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58            ; y to VCM in phi1; small: only y's drift is reset, the charge into X does not depend on it
 xsyp y P1B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- shunt units (9 x Cu to VCM): set Cy = 401.7 fF with Cp, for Cue = 0.125 fF
-xcs0 y VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1                                                ; shunt unit 9.25 fF
-xcs1 y VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1                                                ; shunt unit 9.25 fF
-xcs2 y VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1                                                ; shunt unit 9.25 fF
-xcs3 y VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1                                                ; shunt unit 9.25 fF
-xcs4 y VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1                                                ; shunt unit 9.25 fF
-xcs5 y VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1                                                ; shunt unit 9.25 fF
-xcs6 y VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1                                                ; shunt unit 9.25 fF
-xcs7 y VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1                                                ; shunt unit 9.25 fF
-xcs8 y VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1                                                ; shunt unit 9.25 fF
+* ---- shunt to VCM: 120 caps of 1 x 1 um (minimum MIM), 317 fF; they set Cue and make Cy follow dw
+xcs0 y VCM sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=15                                                  ; 15 x 2.65 fF
+xcs1 y VCM sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=15
+xcs2 y VCM sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=15
+xcs3 y VCM sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=15
+xcs4 y VCM sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=15
+xcs5 y VCM sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=15
+xcs6 y VCM sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=15
+xcs7 y VCM sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=15
 
 * ---- level decode, break before make both ways (standard devices, logic sizes)
 * ez = NOR(SP, SN, ep, en): the VCM gates open first when a level is selected, and close only
