@@ -43,11 +43,11 @@ DRAW_SEED = 1
 # the preamp bench's gain_vv and offset_uv. The preamp bench's offset is -(VOP - VON) / gain at
 # a zero input, so the model's VOS_PRE is its negative.
 CORNER_FIGURES = {      # vn_in_uv, gain_vv, offset_uv
-    "tt":      (163.00, 233.22, 28.11),
-    "ss_cold": (157.59, 283.04, -1.55),
-    "ss_hot":  (157.59, 213.53, 7.28),
-    "ff_cold": (171.72, 218.44, 125.77),
-    "ff_hot":  (171.72, 161.94, 122.08),
+    "tt":      (163.00, 366.32, 25.98),
+    "ss_cold": (157.59, 393.43, 35.82),
+    "ss_hot":  (157.59, 340.60, 30.25),
+    "ff_cold": (171.72, 362.04, 101.80),
+    "ff_hot":  (171.72, 265.66, 106.55),
 }
 # The autozero's kT/C is that of the preamp's 200 fF input capacitors, both sides, at 85 C, as
 # the cal bench sizes it. The latch offset on the preamp path is drawn a power-up from the

@@ -16,7 +16,8 @@ preamp: calibration preamplifier with the upper comparator as its load, driven a
 *   recover_ns time after B's phi2 start (CLK fall, 700 ns) of the last sign change of VOP - VON
 *             for delta = +1 mV, before B's P2E fall
 *   sign_ok   1 when the comparator's Q is 1 for delta = +1 mV and 0 for delta = -1 mV
-*   ioff_na   preamp supply current with EN low (quiet part of a cycle)
+*   ioff_na   preamp supply current with EN low, drawn from VDD (positive), averaged over two
+*             whole cycles (800 to 1200 ns) with the clock phases running
 *   ion_ua    preamp supply current while enabled (for the record)
 *   az_open_ns time from A's P2E rise (502 ns) to the opening of stage 1's autozero (az1 falls)
 
@@ -186,18 +187,22 @@ foreach dd 1e-3 -1e-3
   end
 end
 
-* ---- EN low: off current of the preamp supply, quiet part of a cycle ----
+* ---- EN low: off current of the preamp supply over whole cycles ----
+* Within a cycle the supply current changes sign (the clock edges couple charge back into VDD), so
+* only a whole-cycle average with its sign is the consumption. The floating nodes still settle from
+* the operating point through the first cycles (8.6 nA in the second cycle at ss_cold, 1.3 nA from
+* the fifth on), so the average starts at the fifth.
 alterparam delta = 0
 alterparam env = 0
 reset
-tran 50p 200n
+tran 50p 1200n
 let ioff = 1
-meas tran ioff avg i(vddp) from=150n to=195n
+meas tran ioff avg i(vddp) from=800n to=1200n
 if ioff > 0.5
   echo "ERROR: off current not measured"
   set fail = 1
 end
-let x = abs(1e9*ioff)
+let x = -1e9*ioff
 set ioff_na = "$&x"
 
 if $fail > 0

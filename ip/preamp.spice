@@ -26,9 +26,9 @@
 * Ports: VDD VSS VIP VIN VOP VON VCM AZ EN P2E P2 IB
 *   IB: 10 uA from the bias block flowing into the pin.
 * Checked for: preamp bench (gain_vv, offset_uv, recover_ns, sign_ok, ioff_na, ion_ua, az_open_ns)
-*   at tt (233, 28.1, 35.7, 1, 0.4, 81.7, 61.3), ss_cold (283, -1.6, 40.8, 1, 0.7, 75.4, 79.8) and
-*   ff_hot (162, 122, 32.5, 1, 1.3, 88.9, 48.2). Misses: gain everywhere (stage 2's ro falls when
-*   hot), recovery at ss_cold by 0.8 ns.
+*   at tt (366, 26.0, 37.8, 1, 2.2, 84.9, 61.3), ss_cold (393, 35.8, 45.3, 1, 1.3, 73.0, 79.8) and
+*   ff_hot (266, 106.6, 34.9, 1, 3.2, 89.7, 48.2). Misses: gain at ff_hot, recovery at ss_cold and
+*   ss_hot (42.8 ns).
 * Junction areas: single finger, 0.29 um diffusion (ad = as = 0.29 W, pd = ps = 2 (W + 0.29)).
 
 .subckt preamp VDD VSS VIP VIN VOP VON VCM AZ EN P2E P2 IB
@@ -124,10 +124,14 @@ xp_z1n VCM az1b g1n VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 * resistance keeps the gain and cuts the output time constant with Cc to about 3 ns, so that stage 1
 * settles from A's overload well before the autozero opens
 xn_t1 s1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* input pair: LVT W 8 / L 0.5 at 30 uA: gm ~0.35 mS; 28 fF of gate against the 200 fF Cin
-* (attenuation ~0.87)
+* input pair: LVT W 8 / L 0.5 at 30 uA: gm ~0.35 mS; ~20 fF of gate against the 200 fF Cin
 xn_1p o1n g1p s1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn_1n o1p g1n s1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Miller neutralization: each gate also sees the opposite output through the overlaps of an off
+* device of the same type at half width (source and drain both on that output), which cancels the
+* pair's Cgd times the stage gain. Without it the input attenuation was 0.80 (0.87 with it).
+xn_1pk o1p g1p o1p VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_1nk o1n g1n o1n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * loads: res_high_po w 1 / l 97 um ~31 kOhm: gain ~10 with Cin's attenuation; linear loads and a
 * fixed tail fix the output common mode (VDD - 0.93 V; 0.63 V at ss_cold, the pair keeps 0.3 V of
 * Vds), so the stage recovers with R C (no slewing node)
@@ -146,7 +150,7 @@ xp_k2 o1p o1p o1n o1n sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.5
 xn_eq o1p eq o1n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------- coupling capacitors into stage 2 ----------------
-* 80 fF each (6.3 um square): ~25 fF of stage 2 gate and switch -> attenuation ~0.76. Not more:
+* 80 fF each (6.3 um square): ~20 fF of stage 2 gate and switch -> attenuation ~0.80. Not more:
 * while stage 2 autozeroes, its diode-connected gate is a low impedance and Cc loads stage 1 in full,
 * so stage 1 settles from its phi1 overload with R Cc (16 ns at 200 fF left 2.3 mV at tt, 12 mV at
 * ss_cold, unsettled at A's autozero opening: 0.18 mV of input offset); 80 fF gives ~8 ns
@@ -165,6 +169,10 @@ xn_t2 s2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps
 * input pair: LVT W 4 / L 1 at 15 uA: gm ~0.22 mS; ~25 fF of gate against Cc
 xn_2p VON g2p s2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_2n VOP g2n s2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Miller neutralization, as for stage 1: stage 2's Cgd times its gain of ~45 made ~45 fF at each
+* gate, and the attenuation from Cc was 0.55 (0.52 at ff_hot); 0.80 with these
+xn_2pk VOP g2p VOP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_2nk VON g2n VON VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * loads: pfet_01v8_lvt W 8 / L 2 at 15 uA (L 2 for output resistance; LVT keeps Vsg ~0.6 V so the
 * output and stage 2's input common mode sit near 1 V, inside the comparator's input range)
 xp_l2p VON pc2 vdda VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
