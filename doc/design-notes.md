@@ -205,6 +205,54 @@ each block's list. Figures name the bench and corner that made them (schematic, 
   (now within 0.003 % of K between SP and SN at tt). A larger bridge reset switch made it worse.
   Gating each mux with the select would cure it fully at about ten transistors a group (not taken).
 
+## Trim, third cut (range at every capacitor corner)
+
+- **trim_step converted the bridge node's step with drawn areas**, so it read 0.051 % at every
+  corner. Fix: X is the virtual ground of an ideal charge integrator (1 pF, gain 10^6), whose output
+  gives the charge the trim pushes into X as the kit models every capacitor at the corner, and C33
+  is a pair of kit units of sampnet's size charged by a 0.1 V step into a second integrator. At
+  ff_hot the old trim then reads step 0.0458 %, code 0 -0.729 %, code 31 +0.685 %, and at tt
+  0.0505 %, -0.807 %, +0.757 % (trim_step, ff_hot and tt), as the crossings' charge integration
+  found. A first try integrated the current through the 100 ohm that held X and read the step 4 %
+  low at ff_hot. Its integral carried about 2 aC that the bridge node's own step did not show,
+  which is 4 % of one code.
+  The model bench now takes the step as trim_step prints it (its capacitor rescale is gone).
+- **With capacitors low the range missed -0.8 % to +0.75 %** (-0.729 % to +0.683 %, trim_step at
+  ff_hot), so with the ratio moved by -0.7 % most failing power-ups of the model wanted a code
+  beyond 31. Cause: the kit's MIM is ca (W + dw)(L + dw) with dw from 0.055 to 0.245 um over the
+  capacitor corners. The step is Cb Cu / (Cy C33), which loses ca but not dw, and the 1.5 um bridge
+  moved with dw far more than C33's 11.07 um units (step -9.7 % / +10 % from typical). Fix: the
+  bridge is one 2 um unit, and the shunt on the bridge node is 120 caps of 1 um instead of nine
+  units. Small caps move most with dw, so Cy now follows dw nearly as Cb Cu does against C33.
+  Making the bridge a unit without the small shunt would still have left -7 % / +7 %. Figures
+  (trim_step, schematic, no wiring on y):
+
+  | corner | capacitors | step (%) | code 0 (%) | code 31 (%) | code 31, SN (%) | HS (%) |
+  |---|---|---|---|---|---|---|
+  | tt | typical | 0.0532 | -0.856 | +0.802 | +0.806 | -0.0267 |
+  | ss_cold | high | 0.0552 | -0.886 | +0.830 | +0.832 | -0.0280 |
+  | ss_hot | high | 0.0552 | -0.885 | +0.830 | +0.832 | -0.0277 |
+  | ff_cold | low | 0.0519 | -0.828 | +0.777 | +0.778 | -0.0257 |
+  | ff_hot | low | 0.0517 | -0.827 | +0.776 | +0.780 | -0.0256 |
+
+  The estimated 8 fF of wiring on y lowers these by about 1.2 %, which leaves -0.817 % to +0.766 %
+  with capacitors low. The step with capacitors high (0.0552 %) is that of the second cut at ss
+  (0.0553 %), so quantisation is no coarser there. Cb adds 9.1 fF at X instead of 5.4 fF: beta at
+  tt falls from 0.418 to 0.417 (model bench, tt), and gain_err_pct reads 0.0058 % at tt as before
+  and 0.0035 % at ff_hot (gain bench, mid code, schematic).
+- **Calibration with the third cut** (and the preamp's fourth cut; cal bench, schematic, ratio
+  moved by +0.7 % and -0.7 %; code and error at the worse transition of each run):
+
+  | corner | +0.7 % run | -0.7 % run | refterm_err_pct | cal_cycles | CPU s (up, dn) |
+  |---|---|---|---|---|---|
+  | tt | 3, +0.006 % | 29, -0.019 % | 0.019 | 38.25 | 645, 655 |
+  | ff_cold | 2, -0.022 % | 29, -0.044 % | 0.044 | 38.25 | 627, 647 |
+  | ff_hot | 2, -0.020 % | 29, -0.043 % | 0.043 | 38.25 | 536, 557 |
+
+  No run ends saturated. The sign-off run before these cuts read 0.012 % (tt), 0.038 % (ff_cold)
+  and 0.037 % (ff_hot). The ff figures are 0.006 % larger, with a coarser step there (0.052 %
+  against 0.046 %); the cause was not looked into. ss_cold and ss_hot were not rerun.
+
 ## Loop and noise benches on the IP's own blocks
 
 - **A DC path on the bootstrap capacitor's top node turned the switch off at ss_cold**: that node has
@@ -253,6 +301,49 @@ each block's list. Figures name the bench and corner that made them (schematic, 
   40.8 ns at ss_cold against 40; offset 122 uV at ff_hot (0.010 % of K). The cal bench meets
   refterm_cal without them at tt, ss_cold, ss_hot and ff_cold; it has no mismatch, so the latch's
   offset, which the gain must divide, shows only in `make mc`.
+
+## Preamp, fourth cut (Miller neutralization)
+
+- **Most of the gain was lost in the coupling capacitors.** Split at B's P2E fall (scratch copy of
+  the preamp bench, tt and ff_hot): Cin to stage 1 passed 0.81 and 0.80, stage 1 gave 11.6 and 9.8,
+  Cc to stage 2 passed only 0.55 and 0.52, stage 2 gave 45 and 39. Cause: each stage's Cgd times its
+  gain (about 45 fF at stage 2's gates). Fix: each gate also sees the opposite output through an off
+  device of the same type at half width, source and drain on that output, whose overlaps cancel
+  the pair's Cgd. Cc then passes 0.80 and Cin 0.87. Power is unchanged.
+- **Gain still 266 at ff_hot, recovery 45 ns at ss_cold.** Preamp bench (schematic):
+
+  | corner | gain_vv | offset_uv | recover_ns | ioff_na | ion_ua |
+  |---|---|---|---|---|---|
+  | tt | 366 (233) | 26.0 | 37.8 (35.7) | 2.2 | 84.9 |
+  | ss_cold | 393 (283) | 35.8 | 45.3 (40.8) | 1.3 | 73.0 |
+  | ss_hot | 341 (214) | 30.3 | 42.8 | 2.3 | 82.8 |
+  | ff_cold | 362 (218) | 101.8 | 34.4 | 1.8 | 87.7 |
+  | ff_hot | 266 (162) | 106.6 | 34.9 (32.5) | 3.2 | 89.7 |
+
+  Figures in parentheses are the third cut's. The recovery is set by stage 2's output, which
+  leaves its clamp (about -1 V at ss_cold) only when stage 2's input has crossed and then moves
+  with about 20 ns (300 kohm against about 70 fF; the kit lumps half of each sense resistor's
+  poly capacitance, 19 fF, on the output). The
+  output common mode also swings from 0.47 to 1.1 V and back in B, through the slow sense loop. With
+  more gain the output starts deeper in its clamp, so recovery grew by 4.5 ns. Three further
+  attempts, from scratch copies of the preamp bench, did not reach both targets:
+  - Cc 120 fF and the sense resistors doubled: gain 327 at ff_hot, but recovery 39.2 ns there
+    (34.9 without them), and at ss_cold the output stayed at -0.77 V in every B.
+  - Stage 1's pair W 12, Cc 120 fF, stage 2 at 45 uA with a W 6 pair and W 16 loads: gain 319
+    (ff_hot) and 418 (ss_cold), but recovery 48.3 ns and offset 177 uV at ss_cold, where stage 2's
+    tail sits in triode (66 mV across it) and the extra current does not flow (ion 72.6 uA).
+  - Stage 1's pair W 12 and the sense as five 300 um segments a side: gain 275 at ff_hot, and at
+    ss_cold offset 834 uV with the wrong sign for +-1 mV.
+  The fourth cut keeps the neutralization alone. Gain at ff_hot and recovery at ss_cold and ss_hot
+  stay open. In the model the ff corners' remaining failures follow the preamp's offset, not its
+  gain (see the model's notes), so the offset of about 100 uV at ff is the next thing to find. It is
+  the same cold and hot, and it stays when the comparator is strobed on the preamp in B only.
+- **The off current was read over part of a cycle and without its sign** (10.59 nA at
+  ff_rc_high_cold, 1.73 nA over a whole cycle). Within a cycle the supply current swings by about
+  100 nA as the clock edges couple into VDD, and the floating nodes still settle from the operating
+  point over the first cycles (8.6 nA in the second cycle at ss_cold, 1.3 nA from the fifth, scratch
+  copy of the preamp bench). Fix: ioff_na is the current drawn from VDD, with its sign, averaged over
+  the fifth and sixth cycles: 1.3 to 3.2 nA over the five corners (table above).
 
 ## Calibration, first whole run (sign-off run, schematic, five corners)
 
@@ -441,9 +532,10 @@ The causes, from scratch checks with the sign-off corners added to a copy of the
   where the switch is 251 ohm or less, and the settle bench reads 0.0018 % at ss_rc_low_hot and
   0.00075 % at ff_hot_1v7 (limit 0.05 %). Not mended, because the switch is in the drawn core.
 - **Preamp gain 190 to 283 when hot or at low supply.** This is the preamp's known shortfall
-  (stage 2's output resistance). Its off current of 10.59 nA at ff_rc_high_cold is not
+  (most of it Miller attenuation at the coupling capacitors, preamp, fourth cut). Its off current of 10.59 nA at ff_rc_high_cold is not
   consumption: the bench takes the magnitude of the supply current from 150 to 195 ns, where it
-  flows back into VDD after P2's rise. Over a whole cycle the preamp draws 1.73 nA there.
+  flows back into VDD after P2's rise. Over a whole cycle the preamp draws 1.73 nA there. The bench
+  now averages over whole cycles (preamp, fourth cut).
 - **The trim's step and range follow the capacitor corner, unseen by trim_step.** That bench
   scales the bridge node's step by Cb's drawn area and divides by C33's, so it reads 0.051 % at
   every corner. The kit's MIM model adds a fixed edge to each side, which moves the 1.5 um bridge
@@ -457,7 +549,7 @@ The causes, from scratch checks with the sign-off corners added to a copy of the
   | low | 0.0455 | -0.729 | +0.683 | ff_hot, ff_hot_1v7, ss_rc_low_cold |
 
   With capacitors low (every ff sign-off corner too) the range misses -0.8 % to +0.75 %, so a ratio
-  moved by +0.7 % leaves the calibration almost no room. Not mended, because a fix resizes the trim.
+  moved by +0.7 % leaves the calibration almost no room. Mended in the trim's third cut.
 
 ## Calibration logic's flow (flow/)
 
@@ -487,7 +579,7 @@ VOS_PRE) + latch offset at STBC. Its Q returns to 0 when the strobe in use falls
 does.
 
 The model bench (`python3 benches/model.py`, `make model` at tt) runs three of the project's decks at
-the corner and a capacitor check, and derives the parameters:
+the corner and derives the parameters:
 
 | parameter | source | tt |
 |---|---|---|
@@ -495,8 +587,8 @@ the corner and a capacitor check, and derives the parameters:
 | BETA | loop deck, abs(T) / abs(A) at 10 MHz (lines added to its copy) | 0.418 |
 | TAU_NS, SLEW_V_PER_NS | gain deck, the -0.6 V and +0.6 V conversions: tau from the last times the error exceeds 1 % and 0.01 %, slew as the largest rate between 10 % and 90 % | 3.80 ns, 0.95 V/ns |
 | kerr, Vref, Vos | gain deck, six conversions: reference-term error (mean of both transitions), Vref at the pins, the D = 0 region's offset | -0.0042 %, 598.4 mV |
-| TRIM_STEP_PCT, HALF_STEP_PCT | trim_step deck, rescaled by Cb / C33 of kit capacitors measured at the corner | 0.0505 %, -0.0251 % |
-| VN_RMS, PRE_GAIN, VOS_PRE | noise and preamp benches at the same corner, recorded in the bench | 163 uV, 233, -28 uV |
+| TRIM_STEP_PCT, HALF_STEP_PCT | trim_step deck, charge into X and C33 as the kit models them at the corner | 0.0532 %, -0.0267 % |
+| VN_RMS, PRE_GAIN, VOS_PRE | noise and preamp benches at the same corner, recorded in the bench | 163 uV, 366, -26 uV |
 | latch offset | drawn a power-up, sigma 13.3 mV (40 mV at 3 sigma) | |
 
 The gain agreement compares the end-point slopes of the three regions of the gain deck's six
@@ -507,7 +599,8 @@ cal_failures is the worst population's count of power-ups with |error| > 0.1 % o
 40 cycles. The SFDR is that of R + D Vref for a -0.5 dBFS tone (4096 conversions, 401 cycles) after
 one calibration.
 
-Results (model bench, `signoff sim signoff/micresidue.toml model --samples 0`, schematic decks):
+Results before the trim's third cut and the preamp's fourth cut (model bench, `signoff sim
+signoff/micresidue.toml model --samples 0`, schematic decks; the runs after them are below):
 
 | corner | gain_agree_pct | sfdr_db | cal_failures (spread, +0.7 %, -0.7 %) | cal_worst_pct | tau_ns | trim_step_pct | CPU s |
 |---|---|---|---|---|---|---|---|
@@ -531,15 +624,30 @@ bench), and its noise is the noise bench's at 85 C at every corner.
   at every corner: a static 0.031 % of G Vref. A failure rate is over parts, so the latch offset is
   now drawn a power-up and each corner takes its own preamp figures: 1 in 10^4 at tt.
 - **trim_step reads the same step at every capacitor corner** (0.0509 %), since it converts the
-  bridge node's step with drawn sides and the typical edge. The model bench rescales it by Cb / C33
-  of kit capacitors measured at the corner: 0.0458 % with capacitors low and 0.0555 % high, as the
-  crossings' charge integration found.
-- **Open: at the ff corners the calibration fails 47 and 59 power-ups in 10^4** against the 4 stated
-  (architecture, section 4). With the ratio moved by -0.7 % the null of most failing parts lies
-  beyond code 31 (48 of the 59 at ff_hot end saturated), because with capacitors low code 31 gives
-  only +0.69 % (trim-range-cap-low). In the mismatch spread 8 and 9 fail there, with the preamp's
-  gain at 218 and 162 and its offset at 126 and 122 uV (preamp-gain). Both wait for the trim and
-  the preamp.
+  bridge node's step with drawn sides and the typical edge. The model bench first rescaled it by
+  Cb / C33 of kit capacitors measured at the corner (0.0458 % with capacitors low and 0.0555 %
+  high). trim_step now reads the charge itself (trim, third cut), and the rescale is gone.
+- **At the ff corners the calibration failed 47 and 59 power-ups in 10^4** against the 4 stated
+  (architecture, section 4). With the ratio moved by -0.7 % the null of most failing parts lay
+  beyond code 31 (48 of the 59 at ff_hot ended saturated), because with capacitors low code 31 gave
+  only +0.69 %. In the mismatch spread 8 and 9 failed there, with the preamp's gain at 218 and 162
+  and its offset at 126 and 122 uV. Fix: the trim's third cut and the preamp's fourth cut, with
+  the preamp figures in CORNER_FIGURES taken from the preamp bench runs of the fourth cut at each
+  corner (table in the preamp's notes). Model bench after them (schematic decks):
+
+  | corner | cal_failures (spread, +0.7 %, -0.7 %) | cal_worst_pct | trim_step_pct | kerr_pct | beta | gain_agree_pct | sfdr_db |
+  |---|---|---|---|---|---|---|---|
+  | tt | 2 (0, 2, 0) | 0.112 | 0.0532 | -0.0042 | 0.4166 | 0.0094 | 91.7 |
+  | ff_cold | 7 (4, 1, 7) | 0.118 | 0.0519 | -0.0050 | 0.4055 | 0.0142 | 91.3 |
+  | ff_hot | 7 (4, 1, 7) | 0.116 | 0.0517 | -0.0038 | 0.4065 | 0.0066 | 91.3 |
+
+  No failing power-up ends saturated now: at ff_hot the seven of the -0.7 % run end at codes 27 and
+  28, two codes below the null. ss_cold and ss_hot were not rerun.
+- **Open: 7 failures in 10^4 at the ff corners.** On the ff_hot model (the bench's own parameters,
+  rebuilt by hand with one parameter changed, same draws) the preamp's offset set to zero gives 2
+  failures in the spread and 2 in the -0.7 % run, while its gain raised from 266 to 366 with the
+  offset kept gives 4 and 7 as before. The ff failures follow the preamp's offset of about 100 uV
+  (0.18 of a code at the comparison), which the preamp's notes leave to be found.
 - **Planted fault for the model** (tests/faults/ota_pair_one_finger.patch, the input pair with one
   finger a side). On a patched copy at tt the model bench reads a0_db 94.3 (97.9 clean), beta 0.448
   (0.418) and tau_ns 4.80 (3.80), and still agrees on gain (0.0100 %). The settle bench misses at
