@@ -1143,14 +1143,15 @@ lassign [build boot $boot_regions [dict create export $export]] boot_w boot_pins
 
 # The OTA's regions: each gain booster beside the cascode it drives and the node it senses, the
 # M side left and the P side right of the input pair and tail, so that the boosters' nets stay a
-# few microns long. The top sources and PMOS cascodes sit next to the pair, which keeps the folding
-# nodes short; the tail, the bias and the replica are drawn apart, at the left.
+# few microns long. The top sources and PMOS cascodes share the pair's region, in the PMOS row
+# above it, which keeps the folding nodes short; each BP booster ends with its sense device and
+# output next to that region. The tail, the bias and the replica are drawn apart, at the left.
 set ota_groups {
     {}
     {xota/xm9 xota/xbns1 xota/xbns2 xota/xbna1 xota/xbnb1 xota/xbnt1 xota/xbnc1 xota/xbnc2 xota/xbnm1 xota/xbnm2 xota/xm7}
-    {xota/xbpm2 xota/xbpm1 xota/xbpc2 xota/xbpc1 xota/xbpt1 xota/xbpa1 xota/xbps2 xota/xbps1 xota/xbpb1 xota/xm5 xota/xm3}
-    {xota/xm1 xota/xm2}
-    {xota/xm4 xota/xm6 xota/xbpb2 xota/xbps4 xota/xbps3 xota/xbpa2 xota/xbpt2 xota/xbpc4 xota/xbpc3 xota/xbpm4 xota/xbpm3}
+    {xota/xbpa1 xota/xbps1 xota/xbpt1 xota/xbpc1 xota/xbpm1 xota/xbps2 xota/xbpb1 xota/xbpc2 xota/xbpm2}
+    {xota/xm5 xota/xm3 xota/xm1 xota/xm2 xota/xm4 xota/xm6}
+    {xota/xbpm4 xota/xbpc4 xota/xbpb2 xota/xbps4 xota/xbpm3 xota/xbpc3 xota/xbpt2 xota/xbps3 xota/xbpa2}
     {xota/xm8 xota/xbnm4 xota/xbnm3 xota/xbnc4 xota/xbnc3 xota/xbnt2 xota/xbnb2 xota/xbna2 xota/xbns4 xota/xbns3 xota/xm10}
 }
 set ota_units [lmap u $units {if {[lindex $u 2] eq "xota"} {set u} else continue}]

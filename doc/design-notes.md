@@ -446,14 +446,54 @@ extracted core (`--schematic` still runs them on the schematic).
   path; gmin and source stepping failed and ngspice needed its transient fallback (settle, ss_hot).
   Fix: the dummies of each sampling row are tied to VSS through a metal5 ring over them. Dynamic
   gmin stepping now converges on the extraction at every corner run.
-- **Open: settling at ss_cold on the extraction, 0.059 % against 0.05 %.** The residue overshoots
-  at ss_cold even on the schematic (0.621 V at 20 ns for a 0.6015 V final value, settle bench),
-  and settles to 0.002 % there. On the extraction the amplification starts later (0.095 V against
-  0.30 V at 4 ns) and the ring that follows is still 0.06 % high at 40 ns. With the OTA's inner
-  wiring taken out of the extracted netlist the residue reads 0.018 % (layout before the tail
-  move), without the folding nodes and the tail alone 0.036 %, without the boosters' nets 0.040 %.
-  The folding nodes and the boosters' nets therefore set what is left, and the next layout must
-  shorten them further.
+- **Settling at ss_cold on the extraction, 0.059 % against 0.05 % (fourth layout).** The residue
+  overshoots at ss_cold even on the schematic (0.621 V at 20 ns for a 0.6015 V final value, settle
+  bench), and settles to 0.002 % there. On the extraction the amplification starts later (0.095 V
+  against 0.30 V at 4 ns) and the ring that follows is still 0.06 % high at 40 ns. With the OTA's
+  inner wiring taken out of the extracted netlist the residue reads 0.018 % (layout before the
+  tail move), without the folding nodes and the tail alone 0.036 %, without the boosters' nets
+  0.040 %. Fix (fifth layout):
+  - The top sources and PMOS cascodes (XM3, XM5, XM4, XM6) leave the booster regions for the input
+    pair's region, in the PMOS row straight above the pair, M side over its left half and P side
+    over its right half. The folding nodes now run from the pair's drains to the devices above.
+  - Each BP booster is reordered so that its output devices (XBPC2 and XBPM2 on the M side) sit at
+    the region's edge beside the cascode's gate, with the sense device next to them facing the
+    folding node.
+
+  Wiring capacitance against the fourth layout (C-only extraction, `make pex`): fm 54.3 to
+  51.9 fF, fp 58.5 to 56.8 fF, tail 69.4 to 65.3 fF, gpp 25.3 to 16.3 fF, gpm 18.5 to 21.8 fF,
+  the BP boosters' inner nets 7 to 18 fF (6 to 21 fF before), XM 80.3 fF and XP 69.8 fF. The BN
+  boosters are unchanged. The wiring changes are small, yet settling at ss_cold fell from 0.0589 %
+  to 0.0197 %. We did not separate which of the changes gave this, or how much comes from the
+  coupling between the folding nodes and their neighbours rather than from their totals.
+  Plate-a balance is unchanged: Cp1 - Cp11 + Cp3 - Cp33 = 0.000 fF (a1 and a11 57.0 fF, a3 and
+  a33 50.4 fF). The stage benches on this extraction (one run a bench and corner, no mismatch, runs
+  in a scratch folder; CPU is user time of the whole `signoff sim` run with three runs sharing the
+  machine):
+
+  | corner | settle_err_pct | gain_err_pct | settle CPU (s) | gain CPU (s) |
+  |---|---|---|---|---|
+  | tt | 0.0125 | 0.0125 | 145 | 205 |
+  | ss_cold | 0.0197 | 0.0152 | 102 | 234 |
+  | ss_hot | 0.0298 | not run | 143 | not run |
+  | ff_cold | 0.0030 | 0.0208 | 158 | 245 |
+  | ff_hot | 0.0017 | 0.0142 | 102 | 188 |
+
+  Settling at tt is worse than on the fourth layout (0.0091 %) and ss_hot is unchanged (0.0296 %),
+  both well inside the limit. The gain error fell at every corner run (0.042 to 0.015 % at
+  ss_cold, 0.056 to 0.021 % at ff_cold). The CPU figures were taken with three runs sharing the
+  machine, so we do not compare them with the fourth layout's. `signoff run signoff/core.toml`
+  passes on this layout: DRC in Magic and KLayout, LVS, the planted gate-strap fault caught by
+  LVS, and phase_margin_core 83.8 (ff_hot) to 85.8 deg (ss_cold). The function and cal benches
+  were not run on this layout, nor the gain bench at ss_hot.
+- **Open: the later start of amplification on the extraction.** We did not find which net delays
+  it, because the settle bench saves only the stage's ports and no scratch run of the clocks was
+  made. The heaviest clock nets of the extraction are P1B (191 fF, 48 fF of it to P1E), P1
+  (164 fF), P2B (127 fF) and P2 (100 fF, 29 fF of it to P1 and 24 fF to SINP). The bootstrapped
+  gates carry 57 to 67 fF, with 20 fF between g1 and g33 and between g11 and g3. P2 and P2B drive
+  the plate-b output switches (XSR1N/P, XSR3N/P), whose gates load them more than the wiring does.
+  A scratch deck that saves the clock and gate edges on the schematic and on the extraction must
+  show which of them starts phi2 late before the layout is changed for it.
 
 ## Corner crossings
 
