@@ -9,19 +9,17 @@ cosim=$root/build/cosim/calctl_cosim.so
 # DECKS
 # The stage's own includes of the cells are dropped, since the sign-off netlist holds them (extracted
 # ones once a block is drawn); its wire loads are read in where it includes them.
-# The extracted core is flat, so its inner nets are xsamp_a33 where the schematic has xsamp.a33.
-flat=()
-grep -qiw "xsamp_a33" "$SIGNOFF_NETLIST" && flat=(-e "s/\bxst\.xcore\.xsamp\./xst.xcore.xsamp_/g")
 deck() {
     echo "micresidue cal bench, ratio $1"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
-    sed -e "/^\.include wires\.spice/{r $root/ip/wires.spice" -e "d}" -e "/^\.include/d" "$root/ip/stage.spice"
+    sed -e "/^\.include wires\.spice/{r $root/ip/wires.spice" -e "d}" \
+        -e "/^\.include core_wires\.spice/{r $root/ip/core_wires.spice" -e "d}" -e "/^\.include/d" "$root/ip/stage.spice"
     cat "$root/benches/fixture.spice"
     local lower=()
     case $1 in -*) lower=(-e "/^xkofs\(33\|11\) /d" -e "s/^\*dn //") ;; esac
     sed -e 1d -e "/^\.include/d" -e "s/^\.param ratio=.*/.param ratio=$1/" -e "s|\$ROOT|$root|g" \
-        "${lower[@]}" "${flat[@]}" "$root/benches/cal.sp"
+        "${lower[@]}" "$root/benches/cal.sp"
 }
 
 # RUNS

@@ -47,7 +47,7 @@ xdec   VDD VSS CMP DL FEN FUP FZ P2 SMP SMZ SMN SPP SPZ SPN DP DN declogic
 xpre   VDD VSS RESP RESN PVOP PVON VCM PAZ PEN P2E P2 IBPRE preamp
 
 * ---- WIRE LOADS
-* Included inside the subcircuit, so that the estimates reach inner nodes such as the trim's bridge.
-* The core's own wiring comes with its extraction.
+* Included inside the subcircuit, so that the estimates reach inner nodes such as the plates.
 .include wires.spice
+.include core_wires.spice
 .ends stage
