@@ -79,17 +79,22 @@ benches at the corner crossings in results/crossings.txt.
 
 ### The drawn core
 
-`make core` runs layout/core.tcl in Magic, which draws sampnet, ota and cmfb from their schematics
-(105,158 um^2). Each side's plate-a switches and its row of capacitors (C1 C33 C33 C1, mirrored
-C11 C3 C3 C11, between dummies) are one cell, placed twice, the second time mirrored, so main and
-counterpart plates see the same wiring. The OTA sits between the two cells, its input pair
-common-centroid. The core passes DRC in Magic and KLayout and matches its schematic in LVS
-(core.toml). On the extraction the x2 loop has 83.2 to 85.1 deg of phase margin and crosses 31 to 44
-MHz (loop_core bench, five corners). In scratch runs of the stage benches on the extraction, the
-gain error is 0.060 % (tt), 0.049 % (ss_hot) and 0.050 % (ff_hot), and the settling error 0.019 %
-(tt) but 0.099 % at ss_hot against 0.05 %: the outputs carry about 200 fF of wiring and the
-bootstrap gates 110 to 150 fF. doc/design-notes.md has the layout's attempts; doc/core_layout.png
-shows it.
+`make core` runs layout/core.tcl in Magic, which draws sampnet, ota and cmfb from their schematics.
+Each side's plate-a switches and its row of capacitors (C1 C33 C33 C1, mirrored C11 C3 C3 C11,
+between dummies tied to VSS) are one cell, placed twice, the second time mirrored, so main and
+counterpart plates see the same wiring (Cp1 - Cp11 + Cp3 - Cp33 = 0.000 fF in the extraction).
+Each shared bootstrap sits between the two plate-a cells it serves, above the OTA, and the gate
+nets and XM, XP cross to them on metal5 bridges at mirrored heights. In the OTA the input pair is
+common-centroid, with its folding devices in the row straight above it and each booster's output
+devices beside the cascode gate they drive. The core passes DRC in Magic and KLayout and matches
+its schematic in LVS (core.toml), 91,339 um^2. The stage benches still simulate the core's
+schematic with the estimated loads of ip/core_wires.spice. The sign-off run of commit 176e4bc ran
+them on the C-only extraction (the core's layout key in signoff/micresidue.toml): settling met at
+every corner (0.0017 % at ff_hot to 0.0304 % at ss_hot) and so did the gain error (0.0135 % at
+ss_cold to 0.0283 % at ff_cold), but the gain's sigma over the 30 seeds read 0.0233 % against
+0.02 %, the model's agreement 0.0317 % at ff_hot against 0.03 %, and the cal bench did not finish
+within its 45 minutes. The key stays out until these are mended (signoff/pending, core-extracted).
+doc/design-notes.md has the five layout attempts; doc/core_layout.png shows the fifth.
 
 ### The model and the calibration logic's checks
 
@@ -100,8 +105,9 @@ signoff/micresidue.toml model --corner C`) runs the loop, gain and trim_step dec
 takes A0, beta, tau, slew, the trim step and K from them, and compares the model's closed-loop gain
 with the transistors' (model.gain_agree_pct). It also prints the SFDR of a -0.5 dBFS tone over 4096
 conversions and the calibration's failures over 10^4 power-ups a population, with rtl/calctl.sv
-unchanged around the model. The noise and preamp figures of each corner are typed in from runs of
-those benches, not simulated at the corner (signoff/pending, model-noise-preamp).
+unchanged around the model. The noise and preamp figures of each corner and the OTA's gain at
++-0.7 V out are typed in from runs of those benches, not simulated at the corner (signoff/pending,
+model-noise-preamp).
 
 The logic bench (benches/logic.py) runs calctl around the model in Verilator, 44 cases in a quiet
 and a noisy lane (nulls across and beyond the range, fixed decisions, resets in the middle of a

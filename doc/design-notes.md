@@ -649,6 +649,21 @@ extracted core (`--schematic` still runs them on the schematic).
   passes on this layout: DRC in Magic and KLayout, LVS, the planted gate-strap fault caught by
   LVS, and phase_margin_core 83.8 (ff_hot) to 85.8 deg (ss_cold). The function and cal benches
   were not run on this layout, nor the gain bench at ss_hot.
+- **The sign-off run on the extraction failed three rows.** The sign-off run of commit 176e4bc
+  (.ci/run on a clean clone) had the core's layout key set, so every stage bench ran on the fifth
+  layout's C-only extraction. Settling and gain error were met at every corner (0.0017 to
+  0.0304 %, 0.0135 to 0.0283 %). Three rows were not:
+  - gain_sigma read 0.0233 % over the 30 seeds at tt against 0.02 % (0.006 % on the schematic).
+    We have not found why the extraction's mismatch spread is four times the schematic's.
+  - model_agreement read 0.0312 % (ff_cold) and 0.0317 % (ff_hot) against 0.03 %. The model knows
+    only the OTA's gain, while the extraction's gain error comes from wiring on the plate and input
+    nodes, which none of the model's block decks sees.
+  - The cal bench did not finish within its 45 minutes. Its ten ngspice runs side by side had
+    used over 1750 s of CPU each when it was stopped, against about 270 s on the schematic.
+
+  Fix for now: the layout key is out again and the stage benches run on the schematic with the
+  estimated loads (ip/core_wires.spice back in ip/stage.spice and the cal bench). The item stays
+  open in signoff/pending (core-extracted).
 - **Open: the later start of amplification on the extraction.** We did not find which net delays
   it, because the settle bench saves only the stage's ports and no scratch run of the clocks was
   made. The heaviest clock nets of the extraction are P1B (191 fF, 48 fF of it to P1E), P1
