@@ -31,35 +31,34 @@ ip/stage.spice wires the stage; ip/wires.spice and ip/core_wires.spice hold the 
 
 ## Results
 
-The figures below are from the sign-off run of commit 68bc139 (`signoff run signoff/micresidue.toml`
+The figures below are from the sign-off run of commit bd91787 (`signoff run signoff/micresidue.toml`
 and `signoff run signoff/core.toml`, the last step of `make test`, run by .ci/run on a clean clone
-on an 8-core machine shared with other runs; later commits changed only documents and the
-reasons in signoff/pending). The datasheet (doc/datasheet.md) gives every figure at each corner.
+on an 8-core machine; later commits changed only documents). The datasheet (doc/datasheet.md) gives
+every figure at each corner.
 
 Corners: tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and
 capacitors high), ff_cold and ff_hot (1.9 V, -40 and 85 C, low). "Worst" is over the five corners;
-the mismatch rows are over 30 fixed seeds at tt. The stage benches simulate the schematic: the
-core is drawn and extracted, but its extraction still misses the settling row (below), so it is not
-yet what the stage benches run.
+the mismatch rows are over 30 fixed seeds at tt. The stage benches simulate the core's schematic
+with estimated wire loads; the extracted core's run is described below.
 
 | row (limit) | worst (corner) | tt | source | status |
 |---|---|---|---|---|
-| function_typ (<= 6 mV) | - | 0.080 mV | schematic | met |
-| function_corners (<= 6 mV) | 0.128 mV (ff_cold) | 0.080 mV | schematic | met |
-| gain_error (<= 0.1 %) | 0.0105 % (ff_cold) | 0.0058 % | schematic | met on the schematic; extracted core open |
-| gain_sigma (<= 0.02 %) | 0.0060 % (sigma, 30 seeds) | - | schematic | met |
+| function_typ (<= 6 mV) | - | 0.111 mV | schematic | met |
+| function_corners (<= 6 mV) | 0.162 mV (ss_cold) | 0.111 mV | schematic | met |
+| gain_error (<= 0.1 %) | 0.0114 % (ff_cold) | 0.0062 % | schematic | met on the schematic; extracted core open |
+| gain_sigma (<= 0.02 %) | 0.0062 % (sigma, 30 seeds) | - | schematic | met on the schematic |
 | refterm_spread (-0.75 to 0.75 %) | -0.064 to +0.051 % (30 seeds) | - | schematic | met |
-| settling (<= 0.05 %) | 0.0031 % (ss_hot) | 0.0021 % | schematic | met on the schematic; extracted core open |
-| refterm_cal (<= 0.1 %) | 0.038 % (ff_cold) | 0.012 % | schematic | met |
+| settling (<= 0.05 %) | 0.0034 % (ss_hot) | 0.0022 % | schematic | met on the schematic; extracted core open |
+| refterm_cal (<= 0.1 %) | 0.044 % (ff_cold) | 0.019 % | schematic | met |
 | cal_cycles (<= 40) | 38.25 | 38.25 | schematic | met |
-| noise (<= 200 uV rms at 85 C, estimate) | 171.7 uV (ff corners) | 163.0 uV | schematic, .noise estimate | met |
+| noise (<= 200 uV rms at 85 C, estimate) | 172.2 uV (ff corners) | 164.0 uV | schematic, .noise estimate | met |
 | phase_margin (>= 60 deg) | 84.3 deg (ff_hot) | 85.8 deg | schematic | met |
 | cm_phase_margin (>= 45 deg) | 89.6 deg (ff_cold) | 90.3 deg | schematic | met |
 | power (<= 1.7 mW, tt) | - | 0.745 mW | schematic | met |
 | bias_startup (98 to 102 %) | 99.99 % (ss_cold, 100 ns ramp) | 100.0 % | schematic | met |
-| gain_error_stretch (<= 0.05 %, stretch) | 0.0105 % (ff_cold) | 0.0058 % | schematic | met (gates nothing) |
-| phase_margin_core (>= 60 deg, core.toml) | 83.2 deg (ff_hot) | 84.3 deg | extracted core | met |
-| model_agreement (<= 0.03 %) | 0.0142 % (ff_cold) | 0.0094 % | model against schematic decks | met |
+| gain_error_stretch (<= 0.05 %, stretch) | 0.0114 % (ff_cold) | 0.0062 % | schematic | met (gates nothing) |
+| phase_margin_core (>= 60 deg, core.toml) | 83.9 deg (ff_hot) | - | extracted core | met |
+| model_agreement (<= 0.03 %) | 0.0143 % (ff_cold) | 0.0097 % | model against schematic decks | met |
 | sfdr (>= 70 dB, stretch) | 91.3 dB (ff corners) | 91.7 dB | model | met (gates nothing) |
 | logic_bench (0 failures) | 0 of 88 cases | - | calctl around the model (Verilator) | met |
 | logic_reset (0 unknown outputs) | 0 | - | calctl (Icarus) | met |
@@ -67,15 +66,14 @@ yet what the stage benches run.
 | flow_setup_slack (>= 0 ns) | 1.09 ns (slow) | - | routed calctl, extracted RC (flow bench) | met |
 | flow_hold_slack (>= 0 ns) | 0.25 ns (fast) | - | routed calctl, extracted RC (flow bench) | met |
 
-Both configurations end in SIGNOFF PASS. The four planted faults of this run were caught:
-sampling-capacitor units drawn a quarter of their area raise the noise to 222.7 to 254.8 uV (noise
-row), the OTA's input pair drawn with one finger a side leaves 0.169 % at 40 ns at ss_hot (settling
-row), the majority of five counted from four votes gives 14 failures in the logic bench, and a
-layout script that leaves the fingers of a multi-finger device unstrapped fails LVS. Note that
-signoff judged gain_error and settling on the schematic, since the stage benches do not run on the
-core's extraction yet (below and signoff/pending, core-extracted). signoff/pending lists every row and part not met or not
-built, with its reason; the calibration's record on mismatch seeds is in results/mc.txt, the block
-benches at the corner crossings in results/crossings.txt.
+Both configurations end in SIGNOFF PASS, and the four planted faults were caught (noise row,
+settling row, logic bench, LVS). signoff judged gain_error and settling on the schematic, since
+the stage benches do not run on the core's extraction (below and signoff/pending, core-extracted).
+The model's calibration fails 7 power-ups in 10^4 at ff_cold and ff_hot against the 4 stated
+(2 to 4 elsewhere, model bench), listed as model-cal-failures. signoff/pending lists every row and
+part not met or not built, with its reason; results/mc.txt holds the calibration on mismatch seeds
+from before the trim's and preamp's last cuts, and results/crossings.txt the block benches at the
+corner crossings.
 
 ### The drawn core
 
@@ -173,41 +171,38 @@ Verilator, Icarus Verilog, Magic, KLayout, Python 3 with NumPy, and for the flow
 ## CI time
 
 `make test` aims at 200 CPU-minutes, so that it ends within 30 minutes on 8 cores and within CI's
-120-minute limit on a 2-core machine. The sign-off run of commit 68bc139 (.ci/run on a clean clone
-with an empty HOME, timed by the shell) took 44.4 minutes on 8 cores and 245.6 CPU-minutes (user
-and system), over that aim. The machine ran two other simulations beside it, and a cal run then
-cost 592 to 691 s of CPU against 376 s alone (tt, ratio +0.7 %). signoff/pending carries this as
-open. The table gives each bench's CPU time from that run where the run records it (the cal bench's
-ngspice processes and the totals), and from earlier `signoff sim` runs of the same decks otherwise
-(one ngspice thread a run, at a load of 5 to 9 on 8 cores).
+120-minute limit on a 2-core machine. The sign-off run of commit bd91787 (.ci/run on a clean clone
+with an empty HOME, timed by /usr/bin/time) took 22.4 minutes on 8 cores and 129.5 CPU-minutes
+(user and system). The table gives the cal bench's CPU from that run (its ngspice processes) and
+the other benches' from `signoff sim` runs of the same decks at tt (one ngspice thread a run, on a
+machine shared with two other workers).
 
 | bench | what CI runs | CPU a run (s) | CPU in all (min) | run |
 |---|---|---|---|---|
-| cal | 5 corners, two calibrations each (reltol 1e-4) | 592 to 691 | 107.0 | sign-off run of 68bc139 |
-| gain | 5 corners, 10 conversions | 97 to 115 | 8.7 | signoff sim, earlier runs |
-| gain, mismatch | 30 samples at tt, 6 conversions | 69 (mean) | 34.4 | signoff sim, earlier runs |
-| function | 5 corners, 16 conversions | 144 to 214 | 14.4 | signoff sim, earlier runs |
-| settle | 5 corners, 4 conversions | 42 to 52 | 3.8 | signoff sim, earlier runs |
-| settle, planted fault | 5 corners | about 45 | 3.8 | as the settle bench |
-| loop | 5 corners | 52 to 72 | 5.2 | signoff sim, earlier runs |
-| noise | 5 corners at 85 C | 65 to 75 | 5.7 | signoff sim, earlier runs |
-| noise, planted fault | 5 corners at 85 C | about 70 | 5.8 | as the noise bench |
-| startup | 5 corners, two ramps | 1.4 to 2.0 | 0.2 | signoff sim, earlier runs |
-| model | 5 corners (loop, gain and trim_step decks, the model) | 168 to 204 | 15.5 | signoff sim, model bench |
+| cal | 5 corners, two calibrations each (reltol 1e-4) | 243 to 328 | 45.0 | sign-off run of bd91787 |
+| gain | 5 corners, 6 conversions | 51 | 4.3 | signoff sim, tt |
+| gain, mismatch | 30 samples at tt, 6 conversions | 49 (mean) | 24.5 | signoff sim, 31 runs |
+| function | 5 corners, 12 inputs | 70 | 5.8 | signoff sim, tt |
+| settle, and its planted fault | 5 corners each | 32 | 5.3 | signoff sim, tt |
+| loop | 5 corners | 51 | 4.3 | signoff sim, tt |
+| noise, and its planted fault | 5 corners at 85 C each | 59 | 9.8 | signoff sim, tt |
+| startup | 5 corners, two ramps | 2.2 | 0.2 | signoff sim, tt |
+| model | 5 corners (loop, gain and trim_step decks, the model) | 135 | 11.3 | signoff sim, tt |
 | logic, and its planted fault | once each | about 21 | 0.7 | signoff sim, logic bench |
 | flow | once | 159 | 2.7 | signoff sim, flow bench (user + system time) |
 | loop_core, DRC, LVS, extraction, layout fault | 5 corners (core.toml) | - | 11.5 | earlier sign-off run |
 | build, lint, unit tests | once | 40 | 0.7 | earlier runs |
-| all of make test | | | 245.6 | sign-off run of 68bc139 (user + system time of .ci/run) |
+| all of make test | | | 129.5 | sign-off run of bd91787 (user + system time of .ci/run) |
 
 The cal bench alone runs at reltol 1e-4, since its figure moved by at most 0.0001 % between 1e-4
 and 1e-5 at tt and ff_cold with both ratios (design notes, "Stage and benches"). The other decks
-keep reltol 1e-5. The stage benches (function, gain, settle) start from an operating point solved in phi1 (the bench
-clock starts high), which converges by gmin stepping at every corner. They run one idle cycle before
-the first conversion, and their transients use KLU and a 1 ns maximum step. A mismatch sample of the
-gain bench records six conversions (-0.6 V, both transitions, +0.6 V). Each of these changes was
-added alone at tt and ff_hot and moved no figure by 10 % of its limit (the earlier record, design
-notes, "Stage and benches").
+keep reltol 1e-5. The stage benches (function, gain, settle) start from an operating point solved
+in phi1 (the bench clock starts high), which converges by gmin stepping at every corner, as do the
+loop and noise benches. The stage transients use KLU, a 1 ns maximum step and a charge tolerance of
+1e-12 (cal, function) or 1e-13 (gain, settle). Every gain run records six conversions (-0.6 V, both
+transitions, +0.6 V), and the function bench's staircase has 12 inputs. Each of these changes was
+added alone at tt and one other corner and moved no figure by 10 % of its limit (design notes,
+"Stage and benches").
 
 ## Layout of the repository
 

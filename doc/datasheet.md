@@ -46,38 +46,38 @@ calctl (rtl/calctl.sv) drives the digital inputs from clk, rst_n and cmp and rep
 
 ## Figures
 
-All figures come from the sign-off run of commit 68bc139 (`make test` on a clean clone, `signoff
+All figures come from the sign-off run of commit bd91787 (`make test` on a clean clone, `signoff
 run signoff/micresidue.toml` and `signoff/core.toml`), unless a row names another run. The stage
-benches simulate the schematic with estimated wire loads. The core (sampnet, ota, cmfb) is drawn and
-extracted, but the stage benches do not run on its extraction yet, because settling misses there
-(see below). The noise is an estimate from .noise in the phi1 and phi2 configurations, not a
-periodic noise analysis.
+benches simulate the schematic with estimated wire loads. The core (sampnet, ota, cmfb) is drawn
+and extracted, and the stage benches do not run on its extraction yet (see below). The noise is an
+estimate from .noise in the phi1 and phi2 configurations, not a periodic noise analysis.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
-| gain error \|G/2 - 1\| (%) | <= 0.1 | 0.0058 | 0.0020 | 0.0025 | 0.0105 | 0.0036 | schematic |
-| gain error, stretch (%) | <= 0.05 | 0.0058 | 0.0020 | 0.0025 | 0.0105 | 0.0036 | schematic |
-| settling error 40 ns after a full-scale step (% of final) | <= 0.05 | 0.0021 | 0.0015 | 0.0031 | 0.0029 | 0.0005 | schematic |
-| reference-term error after calibration (%) | <= 0.1 | 0.012 | 0.022 | 0.018 | 0.038 | 0.037 | schematic, with logic |
+| gain error \|G/2 - 1\| (%) | <= 0.1 | 0.0062 | 0.0022 | 0.0029 | 0.0114 | 0.0040 | schematic |
+| gain error, stretch (%) | <= 0.05 | 0.0062 | 0.0022 | 0.0029 | 0.0114 | 0.0040 | schematic |
+| settling error 40 ns after a full-scale step (% of final) | <= 0.05 | 0.0022 | 0.0018 | 0.0034 | 0.0030 | 0.0005 | schematic |
+| reference-term error after calibration (%) | <= 0.1 | 0.019 | 0.022 | 0.019 | 0.044 | 0.043 | schematic, with logic |
 | calibration cycles from reset release | <= 40 | 38.25 | 38.25 | 38.25 | 38.25 | 38.25 | schematic, with logic |
-| input-referred noise at 85 C (uV rms, estimate) | <= 200 | 163.0 | 157.6 | 157.6 | 171.7 | 171.7 | schematic, .noise |
-| OTA phase margin in the x2 loop (deg) | >= 60 | 85.8 | 88.0 | 86.9 | 85.3 | 84.3 | schematic |
-| OTA phase margin, drawn core (deg) | >= 60 | 84.3 | 85.1 | 84.9 | 83.8 | 83.2 | extracted core (core.toml) |
-| common-mode loop phase margin (deg) | >= 45 | 90.3 | 91.1 | 91.1 | 89.6 | 90.2 | schematic |
-| residue error, staircase of 16 inputs (mV) | <= 6 | 0.080 | 0.056 | 0.049 | 0.128 | 0.056 | schematic |
+| input-referred noise at 85 C (uV rms, estimate) | <= 200 | 164.0 | 158.1 | 158.1 | 172.2 | 172.2 | schematic, .noise |
+| OTA phase margin in the x2 loop (deg) | >= 60 | 85.8 | 88.0 | 86.8 | 85.3 | 84.3 | schematic |
+| OTA phase margin, drawn core (deg) | >= 60 | 83.9 to 85.8 over the corners | | | | | extracted core (core.toml) |
+| common-mode loop phase margin (deg) | >= 45 | 90.3 | 91.0 | 91.0 | 89.6 | 90.2 | schematic |
+| residue error, staircase of 12 inputs (mV) | <= 6 | 0.111 | 0.162 | 0.088 | 0.094 | 0.127 | schematic |
 | bias current 2 us after the supply ramp (%) | 98 to 102 | 100.0 | 99.99 | 100.0 | 100.0 | 100.0 | schematic |
-| model against transistors, closed-loop gain (%) | <= 0.03 | 0.0094 | 0.0070 | 0.0065 | 0.0142 | 0.0066 | model and schematic |
+| model against transistors, closed-loop gain (%) | <= 0.03 | 0.0097 | 0.0074 | 0.0111 | 0.0143 | 0.0074 | model and schematic |
 | residue SFDR, -0.5 dBFS tone (dB, stretch) | >= 70 | 91.7 | 92.0 | 92.0 | 91.3 | 91.3 | model |
-| power, calibration idle (mW) | <= 1.7 | 0.745 | - | - | - | - | schematic |
+| power, calibration idle (mW) | <= 1.7 | 0.745 | 0.488 | 0.691 | 0.775 | 1.096 | schematic |
 
 Over 30 fixed mismatch seeds at tt (schematic, before trim) the signal gain's standard deviation is
-0.0060 % (limit 0.02 %), and the reference term against half the gain lies between -0.064 % and
+0.0062 % (limit 0.02 %), and the reference term against half the gain lies between -0.064 % and
 +0.051 % (limit +-0.75 %, inside the trim range).
 
-The drawn core takes 105,160 um^2 (core.toml). In scratch runs of the stage benches on its C-only
-extraction, the gain error is 0.060 % at tt, 0.049 % at ss_hot and 0.050 % at ff_hot, and the
-settling error is 0.019 % at tt but 0.099 % at ss_hot, which misses 0.05 %. These runs are recorded
-in the design notes (section "Core layout"), and the item stays open in signoff/pending.
+The drawn core takes 91,339 um^2 (core.toml). The sign-off run of commit 176e4bc ran the stage
+benches on its C-only extraction. Settling (0.0017 % at ff_hot to 0.0304 % at ss_hot) and gain
+error (0.0135 % to 0.0283 %) were met at every corner there, but the gain's sigma over the 30
+seeds read 0.0233 % against 0.02 %, the model's agreement 0.0317 % against 0.03 % at ff_hot, and
+the cal bench did not finish in its 45 minutes. The item stays open in signoff/pending.
 
 ![Residue transfer at tt](residue_transfer.png)
 
@@ -89,21 +89,21 @@ The calibration runs at power-up and takes 38.25 clock cycles from reset release
 10-cycle start-up wait. Each step compares the residues of two conversions (input shorted with
 D = -1, input on the reference with D = +1) on the autozeroed preamplifier. The first three steps
 (8, 4, 2) use one vote each, and the last two decisions use majorities of five. The trim step is
-0.05 % of K, and the range is -0.81 % to +0.76 % with typical capacitors. With capacitors low the
-range shrinks to -0.73 % to +0.68 %.
+0.052 to 0.055 % of K (trim_step deck in the model bench), and the range is -0.83 % to +0.78 % with
+capacitors low and -0.89 % to +0.83 % with them high (trim_step bench, schematic).
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| remaining error, ratio +0.7 % (%) | -0.0009 (code 2) | -0.0216 (3) | -0.0176 (3) | -0.0217 (0) | -0.0204 (0) | cal bench, schematic |
-| remaining error, ratio -0.7 % (%) | -0.0123 (30) | +0.0008 (29) | +0.0046 (29) | -0.0377 (31) | -0.0367 (31) | cal bench, schematic |
-| failures in 10^4 power-ups, worst population | 1 | 1 | 2 | 47 | 59 | model bench |
-| worst remaining error over 10^4 power-ups (%) | 0.105 | 0.105 | 0.105 | 0.138 | 0.139 | model bench |
+| remaining error, ratio +0.7 % (%) | +0.0059 (code 3) | -0.0224 (3) | -0.0186 (3) | +0.0298 (3) | -0.0201 (2) | cal bench, schematic |
+| remaining error, ratio -0.7 % (%) | -0.0192 (29) | +0.0017 (29) | +0.0054 (29) | -0.0442 (29) | -0.0430 (29) | cal bench, schematic |
+| failures in 10^4 power-ups, worst population | 2 | 4 | 2 | 7 | 7 | model bench |
+| worst remaining error over 10^4 power-ups (%) | 0.112 | 0.105 | 0.104 | 0.118 | 0.116 | model bench |
 
-The failure rate misses the one in 1000 stated for the design at the ff corners. Most failing
-parts there have the ratio moved by -0.7 % and need a code beyond 31, because the trim's range is
-short with capacitors low. The rest fail on the preamplifier's lower gain (162 at ff_hot against
-300). Both items stay open in signoff/pending. On ten mismatch seeds at tt, each with both ratio
-runs, every calibration ends within 0.1 % (worst 0.064 %, `make mc`, results/mc.txt).
+The failure rate misses the 4 in 10^4 stated for the design at the ff corners. No failing part ends
+saturated. The failures follow the preamplifier's offset of about 100 uV at the ff corners, whose
+cause is still open (signoff/pending, model-cal-failures). On ten mismatch seeds at tt, with the
+trim and preamp as they were before their last cuts, every calibration ended within 0.1 % (worst
+0.064 %, `make mc`, results/mc.txt).
 
 ![The calibration's code search at tt](cal_search.png)
 
