@@ -42,8 +42,9 @@ Review of the plan
    * - O4
      - A preamp gain of 40 referred the latch's 40 mV offset to about 0.1 % of K.
      - high
-     - Two autozeroed preamp stages. The gain is still under the 300 aimed at (233 at tt, 162 at
-       ff_hot, preamp bench); the cal bench meets refterm_cal without it at every corner.
+     - Two autozeroed preamp stages with Miller neutralization. The gain is 341 to 393 at tt and
+       ss but 266 at ff_hot against the 300 aimed at (preamp bench); the cal bench meets
+       refterm_cal without it at every corner.
      - preamp bench, cal bench, ``make mc``
    * - O5, L5
      - A common-mode loop closed on the light phi1 load could ring at ff_cold.
@@ -145,7 +146,7 @@ Review of the first circuit and of the plan's changes
      - Majorities of three could not reach one failure in 1000.
      - high
      - Majorities of five on the last two decisions, 38 cycles.
-     - tests/test_calctl.py, logic bench; model bench over 10^4 power-ups a corner: 1 to 2 failures at tt and ss, 47 and 59 at ff_cold and ff_hot (open, signoff/pending, model-cal-failures)
+     - tests/test_calctl.py, logic bench; model bench over 10^4 power-ups a corner: 2 to 4 failures at tt and ss, 7 at ff_cold and ff_hot (sign-off run of bd91787; open, signoff/pending, model-cal-failures)
    * - A2
      - The gain-error allocation summed to 0.104 %.
      - medium
