@@ -1,4 +1,4 @@
-* core_wires: estimated wire loads of the core's schematic blocks in the loop and noise benches
+* core_wires: estimated wire loads on the core's inner nets, seen from the level that holds xcore
 
 * ---- PLATES
 cw_a1   xcore.xsamp.a1   VSS 6f   $ plate a, 30 um
