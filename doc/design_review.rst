@@ -162,6 +162,12 @@ Review of the first circuit and of the plan's changes
      - medium
      - A six-conversion mismatch record, shorter starts, then the solver settings.
      - the README's CPU table
+   * - R6
+     - The documents gave +-150 mV as the stage's decision levels; with the drawn core, clock
+       coupling moves both up.
+     - low
+     - They give the ladder's thresholds, the shift, and the redundancy that absorbs it.
+     - no bench measures the levels
 
 Second review of the plan (cases)
 ---------------------------------

@@ -2,8 +2,12 @@
 
 micresidue is analog IP on SKY130: the 1.5-bit front stage of a 10-bit, 5 MS/s pipelined ADC (the
 monitor ADC of an optical transceiver). It samples a 1.2 V peak-to-peak differential input around
-0.9 V, decides D in {-1, 0, +1} against +-150 mV, and drives the residue R = 2 Vin - D Vref K into
-the next stage's 1 pF, at 1.7 to 1.9 V and -40 to 85 C. Its x2 signal gain rests on no capacitor
+0.9 V, decides D in {-1, 0, +1} with two StrongARM comparators whose thresholds the ladder sets at
++-150 mV, and drives the residue R = 2 Vin - D Vref K into the next stage's 1 pF, at 1.7 to 1.9 V
+and -40 to 85 C. With the drawn core, clock coupling onto SINP and SINN at the strobe moves both
+decision levels up, and an input of -120 mV was decided as D = -1 at every corner. The 1.5-bit
+redundancy absorbs this, since the residue stays within +-Vref for any level between 0 and
++-300 mV. Its x2 signal gain rests on no capacitor
 ratio: the input is sampled on both plates of the capacitors, with matched counterpart capacitors
 that cancel charge injection and parasitics ("A New Structure for Capacitor-Mismatch-Insensitive
 Multiply-By-Two Amplification", section III). The counterparts also carry the reference. That

@@ -1,9 +1,12 @@
 # micresidue datasheet
 
 micresidue is the 1.5-bit front stage of a 10-bit, 5 MS/s pipelined ADC on SKY130. It samples a
-1.2 V peak-to-peak differential input around 0.9 V, decides D in {-1, 0, +1} against +-150 mV with
-two StrongARM comparators, and drives the residue R = 2 Vin - D K Vref into the next stage's 1 pF a
-side. The x2 signal gain rests on no capacitor ratio: the input is sampled on both plates of the
+1.2 V peak-to-peak differential input around 0.9 V, decides D in {-1, 0, +1} with two StrongARM
+comparators whose thresholds the ladder sets at +-150 mV, and drives the residue R = 2 Vin - D K Vref
+into the next stage's 1 pF a side. With the drawn core, clock coupling onto SINP and SINN at the
+strobe moves both decision levels up, and an input of -120 mV was decided as D = -1 at every corner.
+The 1.5-bit redundancy absorbs this, since the residue stays within +-Vref for any level between 0
+and +-300 mV. The x2 signal gain rests on no capacitor ratio: the input is sampled on both plates of the
 sampling capacitors, and matched counterpart capacitors cancel the plates' injection and parasitics
 ("A New Structure for Capacitor-Mismatch-Insensitive Multiply-By-Two Amplification", section III).
 The reference term K is still a ratio. A power-up calibration (calctl) trims it with a 5-bit
