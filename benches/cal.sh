@@ -7,15 +7,10 @@ cosim=$root/build/cosim/calctl_cosim.so
 [ -f "$cosim" ] || { echo "cal.sh: error: $cosim is missing (make cosim)" >&2; exit 1; }
 
 # DECKS
-# The stage's own includes of the cells are dropped, since the sign-off netlist holds them (extracted
-# ones once a block is drawn); its wire loads are read in where it includes them.
+# The stage from the sign-off netlist with its wire loads (benches/stage_deck.sh), then this bench.
+source "$root/benches/stage_deck.sh"
 deck() {
-    echo "micresidue cal bench, ratio $1"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    sed -e "/^\.include wires\.spice/{r $root/ip/wires.spice" -e "d}" \
-        -e "/^\.include core_wires\.spice/{r $root/ip/core_wires.spice" -e "d}" -e "/^\.include/d" "$root/ip/stage.spice"
-    cat "$root/benches/fixture.spice"
+    stage_deck "micresidue cal bench, ratio $1" "$root" || return 1
     local lower=()
     case $1 in -*) lower=(-e "/^xkofs\(33\|11\) /d" -e "s/^\*dn //") ;; esac
     sed -e 1d -e "/^\.include/d" -e "s/^\.param ratio=.*/.param ratio=$1/" -e "s|\$ROOT|$root|g" \
@@ -27,7 +22,7 @@ deck() {
 declare -A ratio=([up]=0.007 [dn]=-0.007) pid status
 for run in up dn; do
     mkdir -p "$dir/$run"
-    deck "${ratio[$run]}" > "$dir/$run/cal.sp"
+    deck "${ratio[$run]}" > "$dir/$run/cal.sp" || exit 1
     ( cd "$dir/$run" && TIMEFORMAT="%U %S" && { time ngspice -b cal.sp > ngspice.log 2>&1; } 2> cpu.txt ) &
     pid[$run]=$!
     if [ "${CAL_JOBS:-2}" = 1 ]; then wait "${pid[$run]}" && status[$run]=0 || status[$run]=$?; fi

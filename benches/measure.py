@@ -23,6 +23,8 @@ Usage: measure.py KIND FILE [FILE ...] [--vdd V] [--from T] [options]
             refterm_pretrim_pct, vref_mv
   settle    full-scale steps: settle_err_pct
   cal       after calibration, one file per calibration run: refterm_err_pct, cal_cycles, cal_code
+  cal_null  the calibration's null against the reference-term figure at mid code
+  trim_range  the reference term at codes 16, 31 and 0: c31_pct, c0_pct, step_pct, refterm_c16_pct
 """
 
 import argparse
@@ -332,6 +334,38 @@ def cal_null_figures(c, w, plan):
     return out, (v1, v2)
 
 
+def trim_range_figures(c, plan, codes):
+    """The reference term 2K/G - 1 at each trim code, from three conversions a code (trim_range bench).
+
+    sm: input shorted, D = -1 (R = +K Vref); sp: input shorted, D = +1 (R = -K Vref); rp: input on
+    the reference, D = +1 (R = G Vref - K Vref). So 2K/G - 1 = (R_sm - R_sp) / (R_rp - R_sp) - 1,
+    in which Vref cancels. The range is that figure at the end codes against the mid code (16).
+    """
+    by = check_plan(c, plan)
+    res = c["res"]
+    rt = {}
+    for code in codes:
+        sm, sp, rp = (res[by[f"{kind}{code}"]] for kind in ("sm", "sp", "rp"))
+        two_k, g = sm - sp, rp - sp
+        if two_k <= 0 or g <= 0:
+            raise MeasureError(f"code {code}: 2K Vref {two_k:.4f} V, G Vref {g:.4f} V; both must be positive")
+        rt[code] = (two_k / g - 1.0) * 100.0
+    lo, mid, hi = min(codes), 16, max(codes)
+    return {
+        f"c{hi}_pct": rt[hi] - rt[mid],
+        f"c{lo}_pct": rt[lo] - rt[mid],
+        "step_pct": (rt[hi] - rt[lo]) / (hi - lo),
+        f"refterm_c{mid}_pct": rt[mid],
+    }
+
+
+# the trim_range bench: three conversions at each code, in the order it runs them; with the input
+# mux on, the pins read 0 V
+TRIM_CODES = (16, 31, 0)
+TRIM_RANGE_PLAN = [(f"{kind}{code}", 0.0, d) for code in TRIM_CODES
+                   for kind, d in (("sm", -1), ("sp", 1), ("rp", 1))]
+
+
 PRE_LINEAR = 0.35  # preamp output (V, differential) below which it is taken as linear
 
 # the conversions of the gain bench, in the order it runs them, and the ends of its regions, which
@@ -359,7 +393,7 @@ CAL_NULL_PLAN = [
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("kind", choices=["function", "gain", "settle", "cal", "cal_null"])
+    ap.add_argument("kind", choices=["function", "gain", "settle", "cal", "cal_null", "trim_range"])
     ap.add_argument("files", nargs="+")
     ap.add_argument("--vdd", type=float, required=True)
     ap.add_argument("--vcm", type=float, default=0.9)
@@ -406,6 +440,15 @@ def main(argv=None):
             print(f"# preamp output at B's read: {v1 * 1e3:+.2f} mV, with the half step {v2 * 1e3:+.2f} mV")
             if "pre_null_pct" not in out:
                 print("# the preamp is outside its linear range: no pre_null_pct")
+        elif a.kind == "trim_range":
+            if len(a.files) != 1:
+                raise MeasureError("trim_range takes one file")
+            w = load(a.files[0], base)
+            c = read_conversions(w, a.vdd, a.t_from)
+            out = trim_range_figures(c, TRIM_RANGE_PLAN, TRIM_CODES)
+            for k, (label, _, _) in enumerate(TRIM_RANGE_PLAN):
+                print(f"# {label}: D {c['d'][k]:+d}  R {c['res'][k]*1e3:+9.3f} mV  "
+                      f"Vref {c['vref'][k]*1e3:.3f} mV")
         else:
             runs = []
             for path in a.files:

@@ -326,6 +326,77 @@ class CalNull(unittest.TestCase):
         self.assertAlmostEqual(f["static_pct"], 0.0, delta=1e-4)
 
 
+def trim_range_convs(k, g=2.0, vref=0.6):
+    """The trim_range bench's conversions: per code of M.TRIM_CODES, with the reference term k[code]
+    (as K, 1 at the ideal), shorted input at D = -1 and +1, then the reference input at D = +1."""
+    out = []
+    for code in M.TRIM_CODES:
+        kv = k[code] * vref
+        out += [(0.0, -1, kv), (0.0, 1, -kv), (0.0, 1, g * vref - kv)]
+    return out
+
+
+class TrimRange(unittest.TestCase):
+    def fig(self, k, g=2.0):
+        c = M.read_conversions(build(trim_range_convs(k, g)), VDD, 1.05e-6)
+        return M.trim_range_figures(c, M.TRIM_RANGE_PLAN, M.TRIM_CODES)
+
+    def test_known_range_and_step(self):
+        # K at code 16 0.05 % above half of G = 1.998; +0.7 % at code 31, -0.8 % at code 0
+        k = {16: 0.9995, 31: 0.9995 * 1.007, 0: 0.9995 * 0.992}
+        f = self.fig(k, g=1.998)
+        self.assertAlmostEqual(f["refterm_c16_pct"], 0.05, delta=1e-4)
+        self.assertAlmostEqual(f["c31_pct"], 0.70035, delta=1e-4)
+        self.assertAlmostEqual(f["c0_pct"], -0.8004, delta=1e-4)
+        self.assertAlmostEqual(f["step_pct"], (0.70035 + 0.8004) / 31, delta=1e-5)
+
+    def test_ends_swapped_change_sign(self):
+        # a trim wired the wrong way round: code 31 lowers K, code 0 raises it
+        f = self.fig({16: 1.0, 31: 0.992, 0: 1.0075})
+        self.assertAlmostEqual(f["c31_pct"], -0.8, delta=1e-4)
+        self.assertAlmostEqual(f["c0_pct"], 0.75, delta=1e-4)
+        self.assertLess(f["step_pct"], 0)
+
+    def test_against_half_the_gain(self):
+        # the same K against a gain 1 % low reads 1 % higher at every code, the range unchanged
+        k = {16: 1.0, 31: 1.0075, 0: 0.992}
+        a, b = self.fig(k, g=2.0), self.fig(k, g=1.98)
+        self.assertAlmostEqual(b["refterm_c16_pct"] - a["refterm_c16_pct"], 1.0101, delta=1e-3)
+        self.assertAlmostEqual(b["c31_pct"], a["c31_pct"] * 1.0101, delta=1e-4)
+
+    def test_wrong_forced_decision_fails(self):
+        convs = trim_range_convs({16: 1.0, 31: 1.0075, 0: 0.992})
+        convs[4] = (0.0, -1, convs[4][2])
+        c = M.read_conversions(build(convs), VDD, 1.05e-6)
+        with self.assertRaisesRegex(M.MeasureError, "forced"):
+            M.trim_range_figures(c, M.TRIM_RANGE_PLAN, M.TRIM_CODES)
+
+    def test_no_gain_fails(self):
+        convs = trim_range_convs({16: 1.0, 31: 1.0075, 0: 0.992})
+        convs[2] = (0.0, 1, convs[1][2])
+        c = M.read_conversions(build(convs), VDD, 1.05e-6)
+        with self.assertRaisesRegex(M.MeasureError, "positive"):
+            M.trim_range_figures(c, M.TRIM_RANGE_PLAN, M.TRIM_CODES)
+
+    def test_cli_and_short_or_garbled_record(self):
+        path = os.path.join(tempfile.mkdtemp(), "t.dat")
+        convs = trim_range_convs({16: 1.0, 31: 1.0075, 0: 0.992})
+        write(build(convs), path)
+        r = run_cli("trim_range", path, "--vdd", "1.8", "--from", "1.05e-6")
+        self.assertEqual(r.returncode, 0, r.stderr)
+        f = figures(r.stdout)
+        self.assertAlmostEqual(f["c31_pct"], 0.75, delta=1e-4)
+        self.assertAlmostEqual(f["c0_pct"], -0.8, delta=1e-4)
+        write(build(convs[:8]), path)
+        r = run_cli("trim_range", path, "--vdd", "1.8", "--from", "1.05e-6")
+        self.assertNotEqual(r.returncode, 0)
+        self.assertNotIn("c31_pct", r.stdout)
+        write(build(convs), path, garble=True)
+        r = run_cli("trim_range", path, "--vdd", "1.8", "--from", "1.05e-6")
+        self.assertNotEqual(r.returncode, 0)
+        self.assertIn("unparsed", r.stderr)
+
+
 class Settle(unittest.TestCase):
     def test_single_pole(self):
         # residue starts 3 ns after CLK falls with tau = 5 ns: error at 40 ns is exp(-37/5)
