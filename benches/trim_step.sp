@@ -11,9 +11,10 @@
 * REFN - VCM: should equal trim_c31_pct), trim_settle10_pct (the worst of codes 0, 31 and 31 with
 * SN: charge still missing 10 ns after the select rises, in % of K; one unit is 0.025 %).
 * Both charges are the kit's at the corner: the charge into X comes from the simulated bridge, and
-* C33 is a pair of kit capacitors of sampnet's unit (11.07 um square) charged by a 0.1 V step in
-* the first run. The schematic has no wiring on y, so the simulated step is about 1 % above the
-* design value, which counts an 8 fF wire and top-plate parasitic on y.
+* C33 is as drawn: a pair of kit capacitors of sampnet's unit (11.07 um square) and the 23.2 fF
+* between its plates' nets that the core's extraction gives (ip/core_wires.spice), charged by a
+* 0.1 V step in the first run. Node y carries the 6.5 fF that ip/wires.spice estimates for its
+* wiring, so the step is the one the stage sees.
 .include ../ip/trim.spice
 .param b4=1 b3=0 b2=0 b1=0 b0=0 bh=0 selp=1
 vdd vdd 0 {vdd}
@@ -50,12 +51,15 @@ rt1 t1s t1 50
 rt0 t0s t0 50
 rhs hss hs 50
 xt vdd 0 xh refp refn vcm p1 p1b sp 0 sn t4 t3 t2 t1 t0 hs trim
+cwy xt.y 0 6.5f
 
-* C33 at the corner: two kit units, 0.1 V step at 40 ns into an integrator of the same kind
+* C33 at the corner: two kit units and the wiring between its plates, 0.1 V step at 40 ns,
+* into an integrator of the same kind
 vq33 q33s 0 pwl(0 0 40n 0 40.2n 0.1)
 rq33 q33s q33 100
 xc33a q33 x33 sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07
 xc33b q33 x33 sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07
+cw33 q33 x33 23.2f
 ei33 xo33 0 0 x33 1e6
 cf33 x33 xo33 1p
 rf33 x33 xo33 1e12

@@ -7,16 +7,21 @@
 * bit 0 -> the other side's (SP: REFN, SN: REFP); the dummy always on the other side's level;
 * HS high -> the HS unit on the other side's level. Phase 1 and SZ: every unit plate at VCM.
 * Net charge at X = Cue (Vr - VCM) (2 code - 32 - HS): code 16 adds nothing, one code = 2 units.
+* The step is set against C33 as drawn: 0.504 pF of MIM (two 11.07 um units) and the 23.2 fF that
+* the core's extraction puts between its plates' nets beside the MIM device (ip/core_wires.spice
+* carries it for the schematic), 0.527 pF at tt.
 * Step and its corners: the kit's MIM is ca (W + dw)(L + dw), dw 0.15 um (0.055 low, 0.245 high).
-* The step Cb Cu / (Cy C33) loses ca, but not dw: a 2 um square moves with dw by 0.93 um^-1 in
-* ln C, C33's 11.07 um units by 0.18. Cb and Cu, both 2 um units, give 1.86 against C33, so Cy must
-* follow dw by 1.68 for the step to stay put; the 2 um units on y give 0.93, the 1 um shunt caps
-* 1.74. The shunt of 120 small caps brings Cy to 1.36: the step moves -3.5 % / +3.6 % from typical
-* with capacitors low / high (-9.7 % / +10 % with the first cut's 1.5 um bridge, whose range then
-* missed -0.8 % / +0.75 % with capacitors low).
-* Cu = 2 (2.15)^2 = 9.25 fF, Cb = Cu, shunt 120 x 2 (1.15)^2 = 317.4 fF; Cy = Cb + 33 Cu + shunt
-* + Cp = 631.9 fF + Cp, Cp (y's own wiring and top plates) estimated at 8 fF, so
-*   Cue = Cu Cb / Cy = 0.1337 fF = 0.0265 % of C33 (0.504 pF): step 0.053 % (tt), 0.051 % (low).
+* In the step Cb Cu / (Cy C33), ca cancels but for C33's fixed 23.2 fF, and dw does not: a 2 um
+* square moves with dw by 0.93 um^-1 in ln C, C33 by 0.17. Cb and Cu, both 2 um units, give 1.86,
+* so Cy would have to follow dw by 1.69 for the step to stay put; the 2 um units on y give 0.93,
+* the 1 um shunt caps 1.74, and the shunt of 105 small caps brings Cy to 1.30. With C33's fixed
+* part the step moves -4.4 % / +4.3 % from typical with capacitors low / high (the first cut's
+* 1.5 um bridge moved it by -9.7 % / +10 % and missed the range with capacitors low).
+* Cu = 2 (2.15)^2 = 9.25 fF, Cb = Cu, shunt 105 x 2 (1.15)^2 = 277.7 fF; Cy = Cb + 33 Cu + shunt
+* + Cp = 592.1 fF + Cp, Cp (y's own wiring and top plates) 6.5 fF as ip/wires.spice estimates it:
+*   Cue = Cu Cb / Cy = 0.1428 fF = 0.0271 % of C33 (0.527 pF): step 0.054 % (tt), 0.052 % (low),
+*   0.057 % (high). Codes 31 and 0 reach +15 and -16 steps, +0.78 % and -0.83 % with capacitors low;
+*   each further 10 fF on y lowers the step by 1.7 %.
 * Capacitance added at X: Cb (Cy - Cb)/Cy = 9.1 fF (beta falls by about 0.8 %).
 * Switching: the two levels are made once per trim. Node own is REFP with SP, REFN with SN, VCM
 * otherwise; node oth is REFN with SP, REFP with SN, VCM otherwise; each through three LVT
@@ -37,7 +42,7 @@ xcb X y sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1                               
 xsyn y P1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58            ; y to VCM in phi1; small: only y's drift is reset, the charge into X does not depend on it
 xsyp y P1B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- shunt to VCM: 120 caps of 1 x 1 um (minimum MIM), 317 fF; they set Cue and make Cy follow dw
+* ---- shunt to VCM: 105 caps of 1 x 1 um (minimum MIM), 278 fF; they set Cue and make Cy follow dw
 xcs0 y VCM sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=15                                                  ; 15 x 2.65 fF
 xcs1 y VCM sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=15
 xcs2 y VCM sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=15
@@ -45,7 +50,6 @@ xcs3 y VCM sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=15
 xcs4 y VCM sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=15
 xcs5 y VCM sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=15
 xcs6 y VCM sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=15
-xcs7 y VCM sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=15
 
 * ---- level decode, break before make both ways (standard devices, logic sizes)
 * ez = NOR(SP, SN, ep, en): the VCM gates open first when a level is selected, and close only

@@ -1,7 +1,9 @@
 * wires: estimated loads of the stage wiring that is not drawn yet, parasitics to VSS
 
 * ---- TRIM BRIDGE NODES
-* 42 unit top plates and their wiring
+* node y's wiring to its 34 units (bridge, 31 code units, dummy, half step) and 105 small shunt
+* caps: an estimate made for an earlier floor plan of 42 units, not redone for this one
+* (ip/trim.spice gives what each further 10 fF costs the step)
 cw_ym   xtrimm.y   VSS 6.5f
 cw_yp   xtrimp.y   VSS 6.5f
 
