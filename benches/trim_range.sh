@@ -3,7 +3,7 @@
 # run by signoff as a command so that the core comes from the sign-off netlist with its own wiring.
 set -euo pipefail
 
-dir=${SIGNOFF_DIR:?run by signoff (signoff sim signoff/core.toml trim_range)}
+dir=${SIGNOFF_DIR:?run by signoff (signoff sim signoff/stage_drawn.toml trim_range)}
 root=$PWD
 source "$root/benches/stage_deck.sh"
 

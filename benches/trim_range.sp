@@ -3,7 +3,7 @@ micresidue trim range bench: the reference term at trim codes 16, 31 and 0, whol
 .include fixture.spice
 
 * benches/trim_range.sh puts the stage from the sign-off netlist before this deck (with the core
-* extracted in signoff/core.toml) and runs it; measure.py trim_range reads trim_range.dat.
+* extracted in signoff/stage_drawn.toml) and runs it; measure.py trim_range reads trim_range.dat.
 * After one idle conversion, three conversions at each code, with the input mux and the forced
 * decision driven as calctl drives them (input mode 0.5 ns after CLK rises, forcing and code 0.3 ns
 * after CLK falls, so a new code takes effect in the phi2 of the first conversion of its group):
